@@ -1,0 +1,61 @@
+# =============================================================================
+# Makefile  Forbit build, tests and sign-off
+# =============================================================================
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= ihp-sg13g2
+export PDK_ROOT PDK
+
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
+
+LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+SEQ_NET  := build/sequencer/sequencer.spice
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists sequencer test signoff demo clean
+
+all: netlists sequencer
+
+# -----------------------------------------------------------------------------
+# Leaf cells
+# -----------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+# xschem needs its own folder in HOME, or runs started together can exit
+# without writing a netlist
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(abspath $(@D)) $< > $(@D)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Sequencer
+# -----------------------------------------------------------------------------
+sequencer: $(SEQ_NET)
+
+$(SEQ_NET): rtl/sequencer.sv scripts/synth_sequencer.tcl scripts/verilog_to_spice.py
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -c scripts/synth_sequencer.tcl -l $(@D)/yosys.log
+	$(PYTHON) scripts/verilog_to_spice.py build/sequencer/sequencer.v $@
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# main job: checkerboard march at the typical corner, words read back
+demo: all
+	signoff sim signoff/forbit.toml macro --corner tt
+
+clean:
+	rm -rf build
