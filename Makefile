@@ -16,7 +16,7 @@ SEQ_NET  := build/sequencer/sequencer.spice
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sequencer test signoff demo clean
+.PHONY: all netlists sequencer test signoff check demo generated clean
 
 all: netlists sequencer
 
@@ -52,6 +52,19 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# everything CI runs: build, tests, open items, sign-off
+check: all
+	$(PYTHON) -m pytest -q tests
+	@echo "---- signoff/pending"; cat signoff/pending; echo "----"
+	@$(MAKE) --no-print-directory signoff
+
+# generated sources, committed beside their generators
+generated:
+	$(PYTHON) scripts/gen_forbit.py
+	for sequence in macro access power standby; do \
+	  $(PYTHON) -m measure.stimulus $$sequence benches/stim_$$sequence.inc; \
+	done
 
 # main job: checkerboard march at the typical corner, words read back
 demo: all

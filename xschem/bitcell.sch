@@ -5,9 +5,12 @@ V {}
 S {}
 E {}
 T {bitcell  6T storage cell, q on bl side} -200 -260 0 0 0.4 0.4 {}
-T {access W 0.20: beta 2 against pull-down, alpha 1 against pull-up} -200 200 0 0 0.25 0.25 {}
-T {pull-down W 0.40: twice the access device for read stability} -200 220 0 0 0.25 0.25 {}
-T {pull-up W 0.20: equal to access, first cut} -200 240 0 0 0.25 0.25 {}
+T {access 0.20/0.13: beta 2 to pull-down, alpha 1 in width} 40 -20 0 0 0.2 0.2 {}
+T {access 0.20/0.13: as M1} 240 -20 0 0 0.2 0.2 {}
+T {pull-down 0.40/0.13: beta 2, read SNM} 40 100 0 0 0.2 0.2 {}
+T {pull-down 0.40/0.13: as M3} 240 100 0 0 0.2 0.2 {}
+T {pull-up 0.20/0.20: long for writes at -40 C} 40 -140 0 0 0.2 0.2 {}
+T {pull-up 0.20/0.20: as M5} 240 -140 0 0 0.2 0.2 {}
 C {iopin.sym} -180 -200 0 0 {name=p1 lab=bl}
 C {iopin.sym} -180 -170 0 0 {name=p2 lab=blb}
 C {ipin.sym} -180 -140 0 0 {name=p3 lab=wl}
@@ -33,12 +36,12 @@ C {lab_pin.sym} 220 90 0 1 {name=l13 lab=qb}
 C {lab_pin.sym} 180 120 0 0 {name=l14 lab=q}
 C {lab_pin.sym} 220 150 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 220 120 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M5 l=0.13u w=0.20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M5 l=0.20u w=0.20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -150 0 1 {name=l17 lab=vdda}
 C {lab_pin.sym} -20 -120 0 0 {name=l18 lab=qb}
 C {lab_pin.sym} 20 -90 0 1 {name=l19 lab=q}
 C {lab_pin.sym} 20 -120 0 1 {name=l20 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -120 0 0 {name=M6 l=0.13u w=0.20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -120 0 0 {name=M6 l=0.20u w=0.20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -150 0 1 {name=l21 lab=vdda}
 C {lab_pin.sym} 180 -120 0 0 {name=l22 lab=q}
 C {lab_pin.sym} 220 -90 0 1 {name=l23 lab=qb}

@@ -1,0 +1,24 @@
+* Forbit active power, alternating writes and reads
+
+.include $ROOT/benches/harness.inc
+.include $ROOT/benches/stim_power.inc
+.include $ROOT/benches/cells_save.inc
+
+.options klu
+.save v(clk) v(vdd) v(vdda) i(vvdd) i(vvdda)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
++ v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.tran 1n {tstop}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata readback.txt v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+wrdata currents.txt v(vdd) v(vdda) i(vvdd) i(vvdda)
+linearize
+wrdata cells.txt all
+.endc
+
+.end

@@ -1,0 +1,129 @@
+.. ============================================================================
+.. design_review.rst  Plan review findings and their coverage
+.. ============================================================================
+
+=========================
+Forbit plan review record
+=========================
+
+1. Scope
+========
+
+The plan was reviewed before any circuit was designed, against the
+requirements and the locked limits, by reviewers who had no part in it. Each
+finding below is a case worked by hand that breaks the plan, with the fix that
+was taken and the test or run that covers it. No requirement was eased. A
+second reading of the plan added cases R1 to R3. Results name the run that
+made them; "open" means that the covering part is not built yet, and every
+such item stands in signoff/pending.
+
+2. Findings
+===========
+
+The table below lists every finding, its severity, the fix and its coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run and result
+   * - DR1
+     - The model places sense enable at the replica threshold, but the detector,
+       sae gate and driver add about 0.4 ns at ss, so the model's bitline
+       differential is far below the macro's.
+     - serious
+     - The model adds the chain delay t_chain from a block bench at the same
+       corner, and the comparison transient drives sae through the real chain.
+     - Model bench at ss and ff, and a unit test of the chain-delay shift.
+       Open: the model is not built yet.
+   * - DR2
+     - Rows that set vdd with at leave an array fed from vdda at the corner's
+       value, so read SNM and write margin would run at the wrong cell supply.
+     - serious
+     - Every bench below the macro takes all its supplies from {vdd} and prints
+       vcell_v. Only macro benches read {vdda}, and no macro row sets vdd.
+     - write_margin at sf with vdd=1.32 and read_snm at ff with vdd=1.08,
+       RESULT_DR2
+   * - DR3
+     - With every flip-flop clocked in standby the sequencer alone draws 24 to
+       36 uA at ff, 1.32 V, and precharge toggled in standby.
+     - serious
+     - A kit clock gate (sg13g2_lgcp_1) stops every flip-flop clock but the EN
+       flip-flop's while the macro is idle, and precharge is held on.
+     - standby bench at ff, 1.32 V, 125 C with the clock running (the row's
+       figure) and stopped, VDD and VDDA apart. RESULT_DR3
+   * - DR4
+     - A plain checkerboard cannot see an aliased address bit, because word k
+       holds data set by its parity alone.
+     - serious
+     - The macro bench runs a 64-cycle march: ascending write, ascending read
+       each followed by a write of the inverse, descending read.
+     - Unit test of the march against an ideal memory with each address bit
+       stuck low (tests/test_readback.py, all four bits caught). RESULT_DR4
+   * - DR5
+     - An RC sized at nominal is 8 ns at the row's corner, and a word line
+       that falls late meets precharge while still above the access
+       threshold.
+     - serious
+     - Kit rhigh and cap_cmim sized for 5.0 ns at ss, -40 C and wcs, pulse of
+       half the period from one delayed clock, we_en held until precharge,
+       precharge 3 ns or more after wl_en falls. Written is judged by reading
+       the far-end cell back, both polarities, with tau inside 4.75 to
+       5.25 ns.
+     - wl_rc at ss, -40 C. RESULT_DR5
+   * - DR6
+     - A standby bench that starts from an unwritten array can leave every cell
+       at its trip point, drawing milliamperes.
+     - serious
+     - Every current or data bench writes the cells first, and its post step
+       prints no figure if any storage node lies between 0.2 and 0.8 of the
+       supply when its window opens.
+     - Unit test of the mid-rail check (tests/test_readback.py). RESULT_DR6
+   * - DR7
+     - Nine 64-cycle macro runs do not fit a 30-minute CI.
+     - serious
+     - Only the function rows run 64 cycles; access, power and standby run 6
+       to 31 cycles. Transients use KLU and save only the nodes that a
+       measure needs.
+     - RESULT_DR7
+   * - DR8
+     - The error-probability budget leaves out the cell's read-current
+       mismatch, which alone gives 3.8e-8 at the plan's floors.
+     - serious
+     - The model adds the read-current sigma and the replica spread, and the
+       differential budget at sae rises to 170 mV.
+     - Model unit test with the worked answer 3.8e-8. Open: the model is not
+       built yet.
+   * - DR9
+     - In the retention revision, an access while VDDA is still low flips the
+       whole row.
+     - moderate
+     - The retention revision adds a VDDA-ready input that holds wl_en low.
+       No change in this revision, which has no retention mode.
+     - Open: belongs to the retention revision.
+   * - R1
+     - The clock gate latched the registered EN, so the first access after
+       standby was blocked and lost.
+     - serious
+     - The clock gate's enable is the EN input itself, which its latch holds
+       while CLK is high.
+     - RESULT_R1
+   * - R2
+     - A reset during a write clears the address before the word line falls,
+       so word 0 can take another word's data.
+     - serious
+     - RST_N lowers wl_en, we_en and sae at once and clears the address, data
+       and WE registers only after the word line has fallen.
+     - RESULT_R2
+   * - R3
+     - Clock buffers that the flow adds can delay the address against wl_en,
+       and neither setup nor hold slack compares them.
+     - serious
+     - The routed netlist is to be simulated in the macro benches, and a_q is
+       to be constrained to settle before wl_en with the decoder delay and
+       0.2 ns, at both flow corners.
+     - Open: the sequencer flow is not built yet.

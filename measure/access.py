@@ -1,0 +1,61 @@
+# =============================================================================
+# access.py  Clock-to-output access time of the macro
+# =============================================================================
+"""Access time from the macro's CLK pin at 50% to each toggling Q bit at 50%.
+
+Only reads whose expected word differs from the previous read are timed, and
+only the bits that change. Every timed bit must cross in its own direction
+within its cycle, so a wrong word gives no figure.
+"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from measure import readback, stimulus
+from measure.edges import FALL, RISE, EdgeError, first_crossing, worst_delay
+
+
+def access_delays(vectors, cycles, supply):
+    times = readback.column(vectors, "time")
+    clock = readback.column(vectors, "clk")
+    half = supply / 2
+    checks = stimulus.read_checks(cycles)
+    delays = []
+    for (_, _, before), (index, _, after) in zip(checks, checks[1:]):
+        start = stimulus.edge_time(index) - stimulus.PERIOD / 4
+        stop = stimulus.edge_time(index + 1)
+        edge = first_crossing(times, clock, half, RISE, start, stop)
+        for bit in range(stimulus.BITS):
+            old, new = (before >> bit) & 1, (after >> bit) & 1
+            if old == new:
+                continue
+            direction = RISE if new else FALL
+            output = readback.column(vectors, f"q{bit}")
+            delays.append(first_crossing(times, output, half, direction, edge, stop) - edge)
+    return delays
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--outputs", default=readback.run_file("readback.txt"))
+    args = parser.parse_args(argv)
+    cycles = stimulus.access()
+    try:
+        vectors = readback.load(args.outputs)
+        supply = float(np.median(readback.column(vectors, "vdd")))
+        errors, _ = readback.read_errors(vectors, stimulus.read_checks(cycles), supply)
+        delays = access_delays(vectors, cycles, supply)
+        tacc = worst_delay(delays)
+    except (readback.ReadbackError, EdgeError) as error:
+        print(f"access failed: {error}", file=sys.stderr)
+        return 1
+    print(f"read_errors = {errors}")
+    print(f"timed_bits = {len(delays)}")
+    print(f"tacc_ns = {tacc * 1e9:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,198 @@
+# =============================================================================
+# stimulus.py  Cycle sequences and PWL sources for macro benches
+# =============================================================================
+"""Cycle sequences for the macro benches and the PWL sources that drive them.
+
+Cycle k has its rising clock edge at FIRST_EDGE + k * PERIOD. Inputs change
+half a period earlier, at the falling edge, so that they are settled at the
+edge that registers them.
+"""
+
+import argparse
+import dataclasses
+import sys
+
+WORDS = 16
+BITS = 16
+PERIOD = 20e-9
+FIRST_EDGE = 30e-9
+EDGE = 100e-12
+RESET_RELEASE = 15e-9
+SAMPLE_DELAY = 18e-9
+
+CHECKERBOARD = 0x5555
+
+
+@dataclasses.dataclass(frozen=True)
+class Cycle:
+    enable: int
+    write: int
+    address: int
+    data: int
+    expect: int | None = None
+
+
+def pattern(word):
+    """Checkerboard word: rows alternate between 0x5555 and 0xAAAA."""
+    return CHECKERBOARD if word % 2 == 0 else CHECKERBOARD ^ 0xFFFF
+
+
+def invert(value):
+    return value ^ ((1 << BITS) - 1)
+
+
+# -----------------------------------------------------------------------------
+# Sequences
+# -----------------------------------------------------------------------------
+
+def march():
+    """64-cycle march: write up, read and write inverse up, read inverse down."""
+    cycles = [Cycle(1, 1, word, pattern(word)) for word in range(WORDS)]
+    for word in range(WORDS):
+        cycles.append(Cycle(1, 0, word, 0, pattern(word)))
+        cycles.append(Cycle(1, 1, word, invert(pattern(word))))
+    for word in reversed(range(WORDS)):
+        cycles.append(Cycle(1, 0, word, 0, invert(pattern(word))))
+    return cycles
+
+
+def access():
+    """Far and near words with every output bit toggling on each read."""
+    far, near = WORDS - 1, 0
+    return [
+        Cycle(1, 1, far, pattern(1)),
+        Cycle(1, 1, near, pattern(0)),
+        Cycle(1, 0, far, 0, pattern(1)),
+        Cycle(1, 0, near, 0, pattern(0)),
+        Cycle(1, 0, far, 0, pattern(1)),
+        Cycle(1, 0, near, 0, pattern(0)),
+    ]
+
+
+def power():
+    """Alternating writes and reads on changing words and data."""
+    cycles = []
+    for step in range(4):
+        word = (5 * step + 3) % WORDS
+        data = pattern(step)
+        cycles.append(Cycle(1, 1, word, data))
+        cycles.append(Cycle(1, 0, word, 0, data))
+    return cycles
+
+
+STANDBY_WAIT = 5
+STANDBY_CYCLES = 10
+
+
+def standby(write_first=True):
+    """Checkerboard written, then EN low with the clock running, then stopped."""
+    cycles = [Cycle(1, 1, word, pattern(word)) for word in range(WORDS)] if write_first else []
+    cycles += [Cycle(0, 0, 0, 0) for _ in range(STANDBY_WAIT + STANDBY_CYCLES)]
+    return cycles
+
+
+def standby_windows(cycles):
+    """(start, stop) of the running-clock and the stopped-clock windows."""
+    first = len(cycles) - STANDBY_CYCLES
+    running = (edge_time(first), edge_time(len(cycles)))
+    stopped = (edge_time(len(cycles)) + PERIOD, edge_time(len(cycles) + STANDBY_CYCLES + 1))
+    return running, stopped
+
+
+CLOCK_STOPS = {"standby": STANDBY_CYCLES + 1}
+
+
+SEQUENCES = {"macro": march, "access": access, "power": power, "standby": standby}
+
+
+# -----------------------------------------------------------------------------
+# Timing
+# -----------------------------------------------------------------------------
+
+def edge_time(index):
+    return FIRST_EDGE + index * PERIOD
+
+
+def sample_time(index):
+    return edge_time(index) + SAMPLE_DELAY
+
+
+def read_checks(cycles):
+    """(cycle index, sample time, expected word) of every read."""
+    return [(index, sample_time(index), cycle.expect)
+            for index, cycle in enumerate(cycles) if cycle.expect is not None]
+
+
+# -----------------------------------------------------------------------------
+# PWL sources
+# -----------------------------------------------------------------------------
+
+def levels(cycles, bit_of):
+    """Change points (time, level) of one input, set at each falling edge."""
+    points = [(0.0, bit_of(cycles[0]))]
+    for index, cycle in enumerate(cycles):
+        level = bit_of(cycle)
+        if level != points[-1][1]:
+            points.append((edge_time(index) - PERIOD / 2, level))
+    return points
+
+
+def pwl(name, node, points, supply="vdd"):
+    values = [f"0 {{{supply}*{points[0][1]}}}"]
+    previous = points[0][1]
+    for time, level in points[1:]:
+        values.append(f"{time * 1e9:.3f}n {{{supply}*{previous}}}")
+        values.append(f"{(time + EDGE) * 1e9:.3f}n {{{supply}*{level}}}")
+        previous = level
+    return f"{name} {node} 0 pwl({' '.join(values)})"
+
+
+def sources(cycles, stopped_cycles=0):
+    stop = stop_time(cycles, stopped_cycles)
+    lines = [
+        f"* {len(cycles)} cycles and {stopped_cycles} with the clock stopped, "
+        f"stop at {stop * 1e9:.0f} ns",
+        f".param tstop={stop * 1e9:.0f}n",
+        clock(cycles),
+        f"vrst rst_n_src 0 pwl(0 0 {RESET_RELEASE * 1e9:.1f}n 0 "
+        f"{(RESET_RELEASE + EDGE) * 1e9:.1f}n {{vdd}})",
+        pwl("ven", "en_src", levels(cycles, lambda c: c.enable)),
+        pwl("vwe", "we_src", levels(cycles, lambda c: c.write)),
+    ]
+    for bit in range(4):
+        lines.append(pwl(f"va{bit}", f"a{bit}_src", levels(cycles, lambda c, b=bit: (c.address >> b) & 1)))
+    for bit in range(BITS):
+        lines.append(pwl(f"vd{bit}", f"d{bit}_src", levels(cycles, lambda c, b=bit: (c.data >> b) & 1)))
+    return "\n".join(lines) + "\n"
+
+
+def stop_time(cycles, stopped_cycles=0):
+    return edge_time(len(cycles) + stopped_cycles) + PERIOD
+
+
+def clock(cycles):
+    """Clock edges from one period before cycle 0 to the end of the sequence."""
+    values = ["0 0"]
+    for index in range(-1, len(cycles) + 1):
+        rise = edge_time(index)
+        fall = rise + PERIOD / 2
+        values += [f"{rise * 1e9:.3f}n 0", f"{(rise + EDGE) * 1e9:.3f}n {{vdd}}",
+                   f"{fall * 1e9:.3f}n {{vdd}}", f"{(fall + EDGE) * 1e9:.3f}n 0"]
+    return f"vclk clk_src 0 pwl({' '.join(values)})"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("sequence", choices=sorted(SEQUENCES))
+    parser.add_argument("output")
+    args = parser.parse_args(argv)
+    cycles = SEQUENCES[args.sequence]()
+    header = (f"* Generated by python3 -m measure.stimulus {args.sequence}; "
+              "edit measure/stimulus.py, not this file.\n")
+    with open(args.output, "w") as handle:
+        handle.write(header + sources(cycles, CLOCK_STOPS.get(args.sequence, 0)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

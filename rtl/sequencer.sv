@@ -1,0 +1,124 @@
+// =============================================================================
+// sequencer.sv  Forbit access sequencer on sg13g2 cells
+// =============================================================================
+
+module sequencer (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        EN,
+    input  logic        WE,
+    input  logic [3:0]  A,
+    input  logic [15:0] D,
+    input  logic        rbl_done,
+    output logic [3:0]  a_q,
+    output logic [15:0] d_q,
+    output logic        wl_en,
+    output logic        pre_n,
+    output logic        we_en,
+    output logic        sae
+);
+
+    // Precharge starts this many delay cells after wl_en falls. The chain
+    // must give 3 ns at ff, 1.32 V, -40 C, yet at ss, 1.08 V, 125 C it is
+    // 2.4 times slower and must still end 1 ns before the next rising edge.
+    localparam int GAP_CELLS = 13;
+
+    logic gclk;
+    logic register_clock;
+    logic en_q;
+    logic we_q;
+    logic read_q;
+    logic rst_delayed_n;
+    logic rst_late_n;
+    logic wl_phase_early;
+    logic wl_phase;
+    logic write_window;
+    logic bitline_window;
+    logic [GAP_CELLS:0] gap;
+
+    // -------------------------------------------------------------------------
+    // Reset
+    // -------------------------------------------------------------------------
+    // RST_N takes wl_en, we_en and sae down at once. The registers clear on a
+    // delayed copy, after the word line has fallen, so the address and data
+    // never move under an open word line. Release goes straight through.
+
+    logic rst_chain;
+
+    sg13g2_dlygate4sd3_1 u_rst_delay0 (.X(rst_chain),     .A(RST_N));
+    sg13g2_dlygate4sd3_1 u_rst_delay1 (.X(rst_delayed_n), .A(rst_chain));
+    sg13g2_or2_1         u_rst_late   (.X(rst_late_n),    .A(RST_N), .B(rst_delayed_n));
+
+    // -------------------------------------------------------------------------
+    // Clock gate
+    // -------------------------------------------------------------------------
+    // GATE takes EN itself, not en_q, so the edge at which EN first rises
+    // already clocks the access in.
+
+    sg13g2_lgcp_1 u_clock_gate (.GCLK(gclk), .CLK(CLK), .GATE(EN));
+
+    // The gate cell is weak. Its slow edge into 21 clock pins added 0.8 ns
+    // to wl_en at ss, so the registers get a buffer of their own.
+    sg13g2_buf_4 u_register_clock (.X(register_clock), .A(gclk));
+
+    // -------------------------------------------------------------------------
+    // Input registers
+    // -------------------------------------------------------------------------
+
+    always_ff @(posedge CLK or negedge rst_late_n)
+        if (!rst_late_n)
+            en_q <= 1'b0;
+        else
+            en_q <= EN;
+
+    always_ff @(posedge register_clock or negedge rst_late_n)
+        if (!rst_late_n) begin
+            we_q <= 1'b0;
+            a_q  <= '0;
+            d_q  <= '0;
+        end else begin
+            we_q <= WE;
+            a_q  <= A;
+            d_q  <= D;
+        end
+
+    // -------------------------------------------------------------------------
+    // Word-line phase
+    // -------------------------------------------------------------------------
+    // Both edges of the gated clock pass the same cells, so wl_en is high for
+    // exactly the high phase of CLK. The delay covers clock-to-q and the
+    // predecoder with 0.2 ns to spare.
+
+    sg13g2_dlygate4sd3_1 u_wl_delay0 (.X(wl_phase_early), .A(gclk));
+    sg13g2_dlygate4sd1_1 u_wl_delay1 (.X(wl_phase),       .A(wl_phase_early));
+
+    // -------------------------------------------------------------------------
+    // Precharge gap
+    // -------------------------------------------------------------------------
+
+    assign gap[0] = wl_phase;
+
+    for (genvar stage = 0; stage < GAP_CELLS; stage++) begin : g_gap
+        sg13g2_dlygate4sd3_1 u_delay (.X(gap[stage + 1]), .A(gap[stage]));
+    end
+
+    // -------------------------------------------------------------------------
+    // Array controls
+    // -------------------------------------------------------------------------
+
+    // word line
+    sg13g2_and3_1 u_wl_en (.X(wl_en), .A(wl_phase), .B(en_q), .C(RST_N));
+
+    // write drivers, held until precharge starts
+    sg13g2_or2_1  u_write_window (.X(write_window), .A(wl_phase), .B(gap[GAP_CELLS]));
+    sg13g2_and4_1 u_we_en (.X(we_en), .A(write_window), .B(we_q), .C(en_q), .D(RST_N));
+
+    // sense enable, reads only, ends with the word line
+    sg13g2_nor2b_1 u_read (.Y(read_q), .A(we_q), .B_N(en_q));
+    sg13g2_and4_1  u_sae  (.X(sae), .A(rbl_done), .B(wl_phase), .C(read_q), .D(RST_N));
+
+    // precharge, off from the clock edge until the gap has run out
+    sg13g2_or2_1  u_bitline_window (.X(bitline_window), .A(gclk), .B(gap[GAP_CELLS]));
+    sg13g2_and2_1 u_pre_n (.X(pre_n), .A(bitline_window), .B(en_q));
+
+endmodule

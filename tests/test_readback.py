@@ -1,0 +1,141 @@
+# =============================================================================
+# test_readback.py  Macro read-back and march sequence tests
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from measure import readback, stimulus
+
+SUPPLY = 1.2
+
+
+def write_outputs(path, words, times, level=None):
+    """Q columns holding words[k] from times[k] on, as ngspice's wrdata writes them."""
+    grid = np.linspace(0.0, times[-1] + 40e-9, 4001)
+    columns = [grid, np.full_like(grid, SUPPLY)]
+    for bit in range(stimulus.BITS):
+        trace = np.zeros_like(grid)
+        for start, word in zip(times, words):
+            trace[grid >= start] = SUPPLY * ((word >> bit) & 1)
+        if level is not None and bit == 0:
+            trace[:] = level
+        columns.append(trace)
+    header = "time v(vdd) " + " ".join(f"v(q{bit})" for bit in range(stimulus.BITS))
+    np.savetxt(path, np.column_stack(columns), header=header, comments="")
+
+
+def march_memory(stuck_address_bit=None):
+    """Words a march reads from an ideal memory, optionally with an address bit stuck low."""
+    memory, reads = {}, []
+    for cycle in stimulus.march():
+        address = cycle.address
+        if stuck_address_bit is not None:
+            address &= ~(1 << stuck_address_bit)
+        if cycle.write:
+            memory[address] = cycle.data
+        else:
+            reads.append(memory.get(address, 0))
+    return reads
+
+
+# -----------------------------------------------------------------------------
+# Sequences
+# -----------------------------------------------------------------------------
+
+def test_march_has_64_cycles_and_32_reads():
+    cycles = stimulus.march()
+    assert len(cycles) == 64
+    assert len(stimulus.read_checks(cycles)) == 32
+    assert {c.address for c in cycles if c.write} == set(range(16))
+
+
+def test_march_reads_its_own_writes():
+    expected = [check[2] for check in stimulus.read_checks(stimulus.march())]
+    assert march_memory() == expected
+
+
+@pytest.mark.parametrize("bit", [0, 1, 2, 3])
+def test_march_sees_a_stuck_address_bit(bit):
+    expected = [check[2] for check in stimulus.read_checks(stimulus.march())]
+    assert march_memory(stuck_address_bit=bit) != expected
+
+
+def test_checkerboard_alternates_by_row_and_bit():
+    assert stimulus.pattern(0) == 0x5555
+    assert stimulus.pattern(1) == 0xAAAA
+    assert stimulus.invert(0x5555) == 0xAAAA
+
+
+def test_inputs_change_at_the_falling_edge():
+    points = stimulus.levels(stimulus.access(), lambda c: c.write)
+    assert points[0] == (0.0, 1)
+    assert points[1][0] == pytest.approx(stimulus.edge_time(2) - stimulus.PERIOD / 2)
+    assert points[1][1] == 0
+
+
+# -----------------------------------------------------------------------------
+# Read-back
+# -----------------------------------------------------------------------------
+
+def test_known_words_read_without_error(tmp_path):
+    path = tmp_path / "q.txt"
+    write_outputs(path, [0x5555, 0xAAAA], [10e-9, 30e-9])
+    vectors = readback.load(path)
+    checks = [(0, 25e-9, 0x5555), (1, 45e-9, 0xAAAA)]
+    assert readback.read_errors(vectors, checks, SUPPLY)[0] == 0
+
+
+def test_one_flipped_bit_and_a_swapped_word_are_counted(tmp_path):
+    path = tmp_path / "q.txt"
+    write_outputs(path, [0x5554, 0xAAAA], [10e-9, 30e-9])
+    vectors = readback.load(path)
+    assert readback.read_errors(vectors, [(0, 25e-9, 0x5555)], SUPPLY)[0] == 1
+    assert readback.read_errors(vectors, [(1, 45e-9, 0x5555)], SUPPLY)[0] == 16
+
+
+def test_sampling_before_the_output_settles_sees_the_old_word(tmp_path):
+    path = tmp_path / "q.txt"
+    write_outputs(path, [0x5555, 0xAAAA], [10e-9, 30e-9])
+    vectors = readback.load(path)
+    assert readback.read_errors(vectors, [(1, 29e-9, 0xAAAA)], SUPPLY)[0] == 16
+
+
+def test_midrail_output_counts_as_error(tmp_path):
+    path = tmp_path / "q.txt"
+    write_outputs(path, [0x0000], [10e-9], level=0.5 * SUPPLY)
+    vectors = readback.load(path)
+    assert readback.read_errors(vectors, [(0, 25e-9, 0x0000)], SUPPLY)[0] == 1
+
+
+def test_midrail_storage_node_is_found(tmp_path):
+    path = tmp_path / "cells.txt"
+    grid = np.linspace(0, 1e-7, 11)
+    data = np.column_stack([grid, np.full_like(grid, SUPPLY), np.full_like(grid, SUPPLY),
+                            np.full_like(grid, 0.55 * SUPPLY)])
+    np.savetxt(path, data, header="time v(vdda) x.c0.q x.c1.q", comments="")
+    assert readback.midrail_nodes(readback.load(path), 5e-8, SUPPLY) == ["x.c1.q"]
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(readback.ReadbackError):
+        readback.load(tmp_path / "absent.txt")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "q.txt"
+    path.write_text("time v(q0)\n0 1 2\nnot numbers\n")
+    with pytest.raises(readback.ReadbackError):
+        readback.load(path)
+
+
+def test_sample_outside_the_run_fails(tmp_path):
+    path = tmp_path / "q.txt"
+    write_outputs(path, [0x5555], [10e-9])
+    with pytest.raises(readback.ReadbackError):
+        readback.sample(readback.load(path), "q0", 1.0)
+
+
+def test_main_exits_nonzero_without_files(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert readback.main(["macro"]) == 1
