@@ -62,7 +62,7 @@ check: all
 # generated sources, committed beside their generators
 generated:
 	$(PYTHON) scripts/gen_forbit.py
-	for sequence in macro access power standby; do \
+	for sequence in macro access power standby events; do \
 	  $(PYTHON) -m measure.stimulus $$sequence benches/stim_$$sequence.inc; \
 	done
 

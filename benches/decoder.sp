@@ -7,7 +7,6 @@
 .include $ROOT/spice/row_decoder.spice
 
 .param period = 20n
-.param rows   = 16
 .csparam vsup    = {vdd}
 .csparam tperiod = {period}
 
@@ -17,7 +16,7 @@ vvdd vdd 0 {vdd}
 * Stimulus
 * ----------------------------------------------------------------------------
 * The address counts up by one each cycle. It moves 0.45 ns into the cycle and
-* wl_en rises at 0.85 ns, as the sequencer places them.
+* wl_en rises at 0.85 ns, about the spacing that the sequencer gives at tt.
 
 va0 a0_src 0 pulse(0 {vdd} {0.45n + period}   100p 100p {period - 100p}   {2 * period})
 va1 a1_src 0 pulse(0 {vdd} {0.45n + 2*period} 100p 100p {2*period - 100p} {4 * period})
@@ -141,7 +140,7 @@ foreach selected 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let cycle = cycle + 1
 end
 
-* replica row, every cycle
+* replica row, first cycle
 let trwl = -1
 meas tran trwl trig v(wl_en) val=$&half rise=1 targ v(rwl) val=$&high rise=1
 

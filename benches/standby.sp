@@ -3,8 +3,11 @@
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/stim_standby.inc
 .include $ROOT/benches/cells_save.inc
+.include $ROOT/benches/cells_ic.inc
 
-.options klu
+* relaxed to the SPICE default tolerance: the 3,300-device macro costs about 28 ms an
+* iteration, and 1e-4 doubles the iterations
+.options klu reltol=1e-3
 .save v(clk) v(vdd) v(vdda) i(vvdd) i(vvdda)
 .tran 1n {tstop}
 

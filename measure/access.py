@@ -40,9 +40,11 @@ def access_delays(vectors, cycles, supply):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--outputs", default=readback.run_file("readback.txt"))
+    parser.add_argument("--cells", default=readback.run_file("cells.txt"))
     args = parser.parse_args(argv)
     cycles = stimulus.access()
     try:
+        readback.check_cells(args.cells, "access", cycles)
         vectors = readback.load(args.outputs)
         supply = float(np.median(readback.column(vectors, "vdd")))
         errors, _ = readback.read_errors(vectors, stimulus.read_checks(cycles), supply)

@@ -30,6 +30,7 @@ class Cycle:
     address: int
     data: int
     expect: int | None = None
+    reset_pulse: float | None = None
 
 
 def pattern(word):
@@ -102,7 +103,33 @@ def standby_windows(cycles):
 CLOCK_STOPS = {"standby": STANDBY_CYCLES + 1}
 
 
-SEQUENCES = {"macro": march, "access": access, "power": power, "standby": standby}
+RESET_WIDTH = 3e-9
+
+
+def events():
+    """Single accesses straight after standby, and resets during a write and a read.
+
+    A reset during the write to word 15 must leave word 0 alone, and a reset
+    during a read must leave the word it read alone.
+    """
+    return [
+        Cycle(1, 1, 0, pattern(0)),
+        Cycle(1, 1, 15, pattern(0)),
+        Cycle(0, 0, 0, 0),
+        Cycle(0, 0, 0, 0),
+        Cycle(1, 1, 5, pattern(1)),
+        Cycle(0, 0, 0, 0),
+        Cycle(1, 0, 5, 0, pattern(1)),
+        Cycle(1, 1, 15, pattern(1), reset_pulse=4e-9),
+        Cycle(1, 0, 0, 0, pattern(0)),
+        Cycle(1, 0, 5, 0, reset_pulse=3e-9),
+        Cycle(1, 0, 0, 0, pattern(0)),
+        Cycle(1, 0, 5, 0, pattern(1)),
+    ]
+
+
+SEQUENCES = {"macro": march, "access": access, "power": power, "standby": standby,
+             "events": events}
 
 
 # -----------------------------------------------------------------------------
@@ -137,6 +164,16 @@ def levels(cycles, bit_of):
     return points
 
 
+def resets(cycles):
+    """RST_N change points: released once at start-up, then any pulses."""
+    points = [(0.0, 0), (RESET_RELEASE, 1)]
+    for index, cycle in enumerate(cycles):
+        if cycle.reset_pulse is not None:
+            start = edge_time(index) + cycle.reset_pulse
+            points += [(start, 0), (start + RESET_WIDTH, 1)]
+    return points
+
+
 def pwl(name, node, points, supply="vdd"):
     values = [f"0 {{{supply}*{points[0][1]}}}"]
     previous = points[0][1]
@@ -154,8 +191,7 @@ def sources(cycles, stopped_cycles=0):
         f"stop at {stop * 1e9:.0f} ns",
         f".param tstop={stop * 1e9:.0f}n",
         clock(cycles),
-        f"vrst rst_n_src 0 pwl(0 0 {RESET_RELEASE * 1e9:.1f}n 0 "
-        f"{(RESET_RELEASE + EDGE) * 1e9:.1f}n {{vdd}})",
+        pwl("vrst", "rst_n_src", resets(cycles)),
         pwl("ven", "en_src", levels(cycles, lambda c: c.enable)),
         pwl("vwe", "we_src", levels(cycles, lambda c: c.write)),
     ]

@@ -39,9 +39,11 @@ module sequencer (
     // -------------------------------------------------------------------------
     // Reset
     // -------------------------------------------------------------------------
-    // RST_N takes wl_en, we_en and sae down at once. The registers clear on a
-    // delayed copy, after the word line has fallen, so the address and data
-    // never move under an open word line. Release goes straight through.
+    // RST_N takes wl_en, we_en and sae down at once. The registers, en_q
+    // among them, clear on a delayed copy after the word line has fallen, so
+    // the address and data never move under an open word line and precharge
+    // does not start early. Release goes straight through. A reset pulse
+    // must be longer than the delay (2 ns covers every corner).
 
     logic rst_chain;
 
@@ -57,8 +59,8 @@ module sequencer (
 
     sg13g2_lgcp_1 u_clock_gate (.GCLK(gclk), .CLK(CLK), .GATE(EN));
 
-    // The gate cell is weak. Its slow edge into 21 clock pins added 0.8 ns
-    // to wl_en at ss, so the registers get a buffer of their own.
+    // The gate cell is weak. Its slow edge into every clock pin added
+    // 0.5 ns to wl_en at ss, 125 C, so the data registers get a buffer.
     sg13g2_buf_4 u_register_clock (.X(register_clock), .A(gclk));
 
     // -------------------------------------------------------------------------
@@ -71,14 +73,20 @@ module sequencer (
         else
             en_q <= EN;
 
+    // The address registers take the gate output ahead of the buffer, so
+    // the decoder settles 0.2 ns or more before wl_en at ff.
+    always_ff @(posedge gclk or negedge rst_late_n)
+        if (!rst_late_n)
+            a_q <= '0;
+        else
+            a_q <= A;
+
     always_ff @(posedge register_clock or negedge rst_late_n)
         if (!rst_late_n) begin
             we_q <= 1'b0;
-            a_q  <= '0;
             d_q  <= '0;
         end else begin
             we_q <= WE;
-            a_q  <= A;
             d_q  <= D;
         end
 

@@ -58,6 +58,10 @@ def synthetic_access(tmp_path, delay, wrong_bit=None):
                 level ^= 1
             trace[grid >= stimulus.edge_time(index) + delay] = supply * level
         columns.append(trace)
+    cells = tmp_path / "cells.txt"
+    np.savetxt(cells, np.column_stack([grid[::100], np.full(grid[::100].shape, supply),
+                                       np.full(grid[::100].shape, supply)]),
+               header="time vdda xdut.xcol0.xcell0.q", comments="")
     path = tmp_path / "readback.txt"
     header = "time v(vdd) v(clk) " + " ".join(f"v(q{bit})" for bit in range(stimulus.BITS))
     np.savetxt(path, np.column_stack(columns), header=header, comments="")
@@ -66,7 +70,7 @@ def synthetic_access(tmp_path, delay, wrong_bit=None):
 
 def test_access_time_of_a_known_delay(tmp_path, capsys):
     path = synthetic_access(tmp_path, 2.5e-9)
-    assert access.main(["--outputs", str(path)]) == 0
+    assert access.main(["--outputs", str(path), "--cells", str(tmp_path / "cells.txt")]) == 0
     out = capsys.readouterr().out
     tacc = float(out.split("tacc_ns = ")[1].split()[0])
     assert tacc == pytest.approx(2.5, abs=0.02)
@@ -75,5 +79,5 @@ def test_access_time_of_a_known_delay(tmp_path, capsys):
 
 def test_wrong_word_gives_no_access_time(tmp_path, capsys):
     path = synthetic_access(tmp_path, 2.5e-9, wrong_bit=3)
-    assert access.main(["--outputs", str(path)]) == 1
+    assert access.main(["--outputs", str(path), "--cells", str(tmp_path / "cells.txt")]) == 1
     assert "tacc_ns" not in capsys.readouterr().out

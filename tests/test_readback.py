@@ -139,3 +139,25 @@ def test_sample_outside_the_run_fails(tmp_path):
 def test_main_exits_nonzero_without_files(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert readback.main(["macro"]) == 1
+
+
+# -----------------------------------------------------------------------------
+# Standby exit and reset events
+# -----------------------------------------------------------------------------
+
+def test_events_reset_pulses_fall_inside_their_cycles():
+    cycles = stimulus.events()
+    points = stimulus.resets(cycles)
+    assert points[:2] == [(0.0, 0), (stimulus.RESET_RELEASE, 1)]
+    pulsed = [index for index, cycle in enumerate(cycles) if cycle.reset_pulse is not None]
+    assert len(points) == 2 + 2 * len(pulsed)
+    for (start, low), (stop, high), index in zip(points[2::2], points[3::2], pulsed):
+        assert (low, high) == (0, 1)
+        assert stimulus.edge_time(index) < start < stop < stimulus.edge_time(index + 1)
+
+
+def test_events_open_with_single_accesses_after_standby():
+    cycles = stimulus.events()
+    woken = [index for index in range(1, len(cycles))
+             if cycles[index].enable and not cycles[index - 1].enable]
+    assert [cycles[index].write for index in woken] == [1, 0]

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {precharge  bitline precharge and equalizer} -200 -260 0 0 0.4 0.4 {}
-T {M1, M2 W 0.50: restore 30 fF from 0 V in about 1 ns at ss, -40 C} -200 120 0 0 0.25 0.25 {}
+T {M1, M2 W 0.50: restore 30 fF from 0 V in 0.5 ns at ss, -40 C} -200 120 0 0 0.25 0.25 {}
 T {M3 W 0.30: equalizer, only settles the residue after M1 and M2} -200 140 0 0 0.25 0.25 {}
 C {iopin.sym} -180 -200 0 0 {name=p1 lab=bl}
 C {iopin.sym} -180 -170 0 0 {name=p2 lab=blb}

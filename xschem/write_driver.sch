@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {write_driver  cross-coupled bitline write driver} -200 -260 0 0 0.4 0.4 {}
-T {M1, M2 W 0.60: data pull-downs, bitline below 0.1 V in 2 ns at ss} -200 240 0 0 0.25 0.25 {}
+T {M1, M2 W 0.60: data pull-downs, 30 fF below 0.1 V in 0.5 ns at ss} -200 240 0 0 0.25 0.25 {}
 T {M3 W 1.20: shared tail, twice a data device to keep the stack fast} -200 260 0 0 0.25 0.25 {}
 T {M4, M5 W 0.30: keepers of the high bitline, small to add little load} -200 280 0 0 0.25 0.25 {}
 T {M6, M7 W 0.30 and 0.50: local inverter for the complement of d} -200 300 0 0 0.25 0.25 {}

@@ -1,6 +1,6 @@
 Forbit column write and read-back
 * ============================================================================
-* column.sp  Write and read back two words of one column
+* column_rw.sp  Write and read back two words of one column
 * ============================================================================
 
 .include $ROOT/spice/column.spice
