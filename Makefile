@@ -68,7 +68,8 @@ generated:
 
 # main job: checkerboard march at the typical corner, words read back
 demo: all
-	signoff sim signoff/forbit.toml macro --corner tt
+	signoff sim signoff/forbit.toml macro --corner tt -j 1
+	@cat build/signoff/forbit.sim.macro/spec/macro/tt/post.log
 
 clean:
 	rm -rf build

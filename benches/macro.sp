@@ -5,9 +5,9 @@
 .include $ROOT/benches/cells_save.inc
 .include $ROOT/benches/cells_ic.inc
 
-* relaxed to the SPICE default tolerance: the 3,300-device macro costs about 28 ms an
-* iteration, and 1e-4 doubles the iterations
-.options klu reltol=1e-3
+* reltol relaxed for this functional run: the 3,300-device macro costs about
+* 28 ms an iteration, and 2e-3 takes a third fewer iterations than 1e-3
+.options klu reltol=2e-3
 .save v(clk) v(vdd) v(vdda)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

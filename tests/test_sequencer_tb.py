@@ -2,29 +2,14 @@
 # test_sequencer_tb.py  Sequencer testbench in Icarus, RTL and gates
 # =============================================================================
 
-import os
-import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from measure import icarus
+
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def models():
-    verilog = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
-    return [str(verilog / "sg13g2_udp.v"), str(verilog / "sg13g2_stdcell.v")]
-
-
-def simulate(design, tmp_path):
-    image = tmp_path / "sequencer_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image),
-                    str(ROOT / "tests" / "sequencer_tb.sv"), str(design), *models()],
-                   check=True, capture_output=True)
-    result = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
-    return {name: int(value) for name, value in
-            re.findall(r"^(\w+) = (\d+)$", result.stdout, re.M)}, result.stdout
 
 
 @pytest.mark.parametrize("view", ["rtl", "gates"])
@@ -34,7 +19,19 @@ def test_sequencer(tmp_path, view):
     else:
         subprocess.run(["make", "-s", "sequencer"], cwd=ROOT, check=True)
         design = ROOT / "build" / "sequencer" / "sequencer.v"
-    figures, log = simulate(design, tmp_path)
+    figures, log = icarus.simulate(design, tmp_path)
     assert figures.get("checks", 0) >= 200, log
     assert figures["failures"] == 0, log
     assert figures["unknown_outputs"] == 0, log
+
+
+def test_parse_rejects_a_garbled_log():
+    with pytest.raises(icarus.IcarusError):
+        icarus.parse("checks = 250\nfailures = 0\n")
+    with pytest.raises(icarus.IcarusError):
+        icarus.parse("checks = 3\nfailures = 0\nunknown_outputs = 0\n")
+
+
+def test_parse_reads_counts():
+    figures = icarus.parse("checks = 246\nfailures = 1\nunknown_outputs = 2\n")
+    assert figures == {"checks": 246, "failures": 1, "unknown_outputs": 2}
