@@ -47,7 +47,7 @@ The table below lists every finding, its severity, the fix and its coverage.
      - Every bench below the macro takes all its supplies from {vdd} and prints
        vcell_v. Only macro benches read {vdda}, and no macro row sets vdd.
      - write_margin at sf with vdd=1.32 and read_snm at ff with vdd=1.08,
-       RESULT_DR2
+       both printed vcell_v equal to the row's supply (1.32 V and 1.08 V).
    * - DR3
      - With every flip-flop clocked in standby the sequencer alone draws 24 to
        36 uA at ff, 1.32 V, and precharge toggled in standby.
@@ -63,7 +63,10 @@ The table below lists every finding, its severity, the fix and its coverage.
      - The macro bench runs a 64-cycle march: ascending write, ascending read
        each followed by a write of the inverse, descending read.
      - Unit test of the march against an ideal memory with each address bit
-       stuck low (tests/test_readback.py, all four bits caught). RESULT_DR4
+       stuck low (tests/test_readback.py, all four bits caught). One 64-cycle march at tt outside CI, on a copy with a_q[3] tied low at
+       the row decoder: read_errors = 128, half of the 256 bits read in the
+       march, where the unaltered macro read 0 at every corner (`signoff sim
+       signoff/forbit.toml macro --corner tt -j 1` on that copy, 2026-12-25).
    * - DR5
      - An RC sized at nominal is 8 ns at the row's corner, and a word line
        that falls late meets precharge while still above the access
@@ -74,7 +77,11 @@ The table below lists every finding, its severity, the fix and its coverage.
        precharge 3 ns or more after wl_en falls. Written is judged by reading
        the far-end cell back, both polarities, with tau inside 4.75 to
        5.25 ns.
-     - wl_rc at ss, -40 C. RESULT_DR5
+     - wl_rc at ss, -40 C. tau_ns = 5.04 and written = 1 (`signoff sim signoff/forbit.toml wl_rc
+       --corner ss`). A copy with precharge and the end of we_en moved up to
+       the falling edge of wl_en also printed written = 1, because the cell
+       is already flipped when precharge starts, so the 3 ns gap is kept as
+       margin.
    * - DR6
      - A standby bench that starts from an unwritten array can leave every cell
        at its trip point, drawing milliamperes.
@@ -82,14 +89,23 @@ The table below lists every finding, its severity, the fix and its coverage.
      - Every current or data bench writes the cells first, and its post step
        prints no figure if any storage node lies between 0.2 and 0.8 of the
        supply when its window opens.
-     - Unit test of the mid-rail check (tests/test_readback.py). RESULT_DR6
+     - Unit test of the mid-rail check (tests/test_readback.py). A standby run at ff, 125 C on a copy with
+       neither the pre-write nor the power-up state of the array did not
+       trip the check: the operating point had already settled every cell
+       to a rail, and the copy printed 8.52 uA. The check is therefore shown
+       by its unit test alone.
    * - DR7
      - Nine 64-cycle macro runs do not fit a 30-minute CI.
      - serious
      - Only the function rows run 64 cycles; access, power and standby run 6
        to 31 cycles. Transients use KLU and save only the nodes that a
        measure needs.
-     - RESULT_DR7
+     - One 64-cycle march at ss took 2,090 s of CPU time in ngspice
+       (`signoff sim signoff/forbit.toml macro --corner ss -j 1`, 2026-12-25,
+       with five other macro runs sharing the 8 cores), so the function
+       row alone, five such runs side by side, takes about 35 minutes of the
+       CI. The wall time of the whole CI is given with the results in the
+       README.
    * - DR8
      - The error-probability budget leaves out the cell's read-current
        mismatch, which alone gives 3.8e-8 at the plan's floors.
@@ -111,14 +127,21 @@ The table below lists every finding, its severity, the fix and its coverage.
      - serious
      - The clock gate's enable is the EN input itself, which its latch holds
        while CLK is high.
-     - RESULT_R1
+     - The events testbench writes word 5 in the first
+       cycle after two standby cycles, then reads it in the first cycle
+       after one more, and prints read_errors = 0 at tt (row
+       standby_exit_and_reset, `signoff sim signoff/forbit.toml events
+       --corner tt`). The sequencer's Icarus testbench also accesses in the
+       first cycle after EN rises.
    * - R2
      - A reset during a write clears the address before the word line falls,
        so word 0 can take another word's data.
      - serious
      - RST_N lowers wl_en, we_en and sae at once and clears the address, data
        and WE registers only after the word line has fallen.
-     - RESULT_R2
+     - The events testbench resets during a write to
+       word 15 and during a read of word 5; words 0 and 5 read back intact,
+       read_errors = 0 at tt (row standby_exit_and_reset).
    * - R3
      - Clock buffers that the flow adds can delay the address against wl_en,
        and neither setup nor hold slack compares them.

@@ -82,6 +82,19 @@ module sequencer_tb;
     // checked 5 ns after the rising edge and the precharge phase 5 ns after
     // the falling edge. The check 0.5 ns after the falling edge sees sae end
     // with the word line while rbl_done is still high.
+    // reset held for some edges: idle outputs and cleared registers at each,
+    // then released away from the rising edge
+    task automatic hold_reset_then_release(input int edges);
+        repeat (edges) begin
+            @(posedge CLK);
+            #5;
+            expect_idle();
+            expect_registers('0, '0);
+        end
+        @(negedge CLK);
+        #2 RST_N = 1'b1;
+    endtask
+
     task automatic cycle(input logic enable, input logic write,
                          input logic [3:0] address, input logic [15:0] data);
         EN = enable;
@@ -118,14 +131,7 @@ module sequencer_tb;
         WE = 1'b1;
         A  = 4'h9;
         D  = 16'hbeef;
-        repeat (3) begin
-            @(posedge CLK);
-            #5;
-            expect_idle();
-            expect_registers('0, '0);
-        end
-        @(negedge CLK);
-        #2 RST_N = 1'b1;
+        hold_reset_then_release(3);
 
         // writes, then reads of the same words
         cycle(1'b1, 1'b1, 4'h0, 16'h5555);
@@ -162,14 +168,7 @@ module sequencer_tb;
         expect_bit("wl_en", wl_en, 1'b0);
         expect_bit("we_en", we_en, 1'b0);
         expect_bit("sae",   sae,   1'b0);
-        repeat (2) begin
-            @(posedge CLK);
-            #5;
-            expect_idle();
-            expect_registers('0, '0);
-        end
-        @(negedge CLK);
-        #2 RST_N = 1'b1;
+        hold_reset_then_release(2);
         held_address = '0;
         held_data    = '0;
 
