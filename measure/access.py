@@ -4,8 +4,11 @@
 """Access time from the macro's CLK pin at 50% to each toggling Q bit at 50%.
 
 Only reads whose expected word differs from the previous read are timed, and
-only the bits that change. Every timed bit must cross in its own direction
-within its cycle, so a wrong word gives no figure.
+only the bits that change. A timed bit that does not cross in its own
+direction before the next clock edge is not valid within its cycle: its delay
+is taken as the whole window from the clock edge to the next one, a lower
+bound of its access time, and it is counted in late_bits. A wrong word thus
+gives a figure that fails the limit; a missing clock edge gives none.
 """
 
 import argparse
@@ -22,7 +25,7 @@ def access_delays(vectors, cycles, supply):
     clock = readback.column(vectors, "clk")
     half = supply / 2
     checks = stimulus.read_checks(cycles)
-    delays = []
+    delays, late = [], 0
     for (_, _, before), (index, _, after) in zip(checks, checks[1:]):
         start = stimulus.edge_time(index) - stimulus.PERIOD / 4
         stop = stimulus.edge_time(index + 1)
@@ -33,8 +36,12 @@ def access_delays(vectors, cycles, supply):
                 continue
             direction = RISE if new else FALL
             output = readback.column(vectors, f"q{bit}")
-            delays.append(first_crossing(times, output, half, direction, edge, stop) - edge)
-    return delays
+            try:
+                delays.append(first_crossing(times, output, half, direction, edge, stop) - edge)
+            except EdgeError:
+                delays.append(stop - edge)
+                late += 1
+    return delays, late
 
 
 def main(argv=None):
@@ -48,13 +55,14 @@ def main(argv=None):
         vectors = readback.load(args.outputs)
         supply = float(np.median(readback.column(vectors, "vdd")))
         errors, _ = readback.read_errors(vectors, stimulus.read_checks(cycles), supply)
-        delays = access_delays(vectors, cycles, supply)
+        delays, late = access_delays(vectors, cycles, supply)
         tacc = worst_delay(delays)
     except (readback.ReadbackError, EdgeError) as error:
         print(f"access failed: {error}", file=sys.stderr)
         return 1
     print(f"read_errors = {errors}")
     print(f"timed_bits = {len(delays)}")
+    print(f"late_bits = {late}")
     print(f"tacc_ns = {tacc * 1e9:.4f}")
     return 0
 

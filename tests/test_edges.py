@@ -72,12 +72,30 @@ def test_access_time_of_a_known_delay(tmp_path, capsys):
     path = synthetic_access(tmp_path, 2.5e-9)
     assert access.main(["--outputs", str(path), "--cells", str(tmp_path / "cells.txt")]) == 0
     out = capsys.readouterr().out
-    tacc = float(out.split("tacc_ns = ")[1].split()[0])
-    assert tacc == pytest.approx(2.5, abs=0.02)
+    assert figure(out, "tacc_ns") == pytest.approx(2.5, abs=0.02)
+    assert figure(out, "late_bits") == 0
     assert "read_errors = 0" in out
 
 
-def test_wrong_word_gives_no_access_time(tmp_path, capsys):
+def figure(out, name):
+    return float(out.split(f"{name} = ")[1].split()[0])
+
+
+def test_wrong_word_counts_the_whole_cycle(tmp_path, capsys):
+    # a bit that never turns valid in its cycle is timed as the whole window,
+    # a lower bound that fails the limit, and is counted as late
     path = synthetic_access(tmp_path, 2.5e-9, wrong_bit=3)
+    assert access.main(["--outputs", str(path), "--cells", str(tmp_path / "cells.txt")]) == 0
+    out = capsys.readouterr().out
+    assert figure(out, "tacc_ns") == pytest.approx(stimulus.PERIOD * 1e9, abs=0.02)
+    assert figure(out, "late_bits") >= 1
+    assert figure(out, "read_errors") >= 1
+
+
+def test_missing_clock_gives_no_access_time(tmp_path, capsys):
+    path = synthetic_access(tmp_path, 2.5e-9)
+    table = np.loadtxt(path, skiprows=1)
+    table[:, 2] = 0.0
+    np.savetxt(path, table, header=path.read_text().splitlines()[0], comments="")
     assert access.main(["--outputs", str(path), "--cells", str(tmp_path / "cells.txt")]) == 1
     assert "tacc_ns" not in capsys.readouterr().out

@@ -27,6 +27,10 @@ the iterations against the SPICE default.
 
 The macro testbenches set reltol back to 1e-3 after the configuration's
 options. A 40 ns stretch of the access testbench then took 69 s in place of
-167 s, with 2,394 iterations in place of 5,945. The runs stay longer than the plan's
-budgets, so the whole CI run is longer than its 30-minute aim (see the
-README's results).
+167 s, with 2,394 iterations in place of 5,945. The 64-cycle march, which
+judges only the words read back, runs at 2e-3: the same stretch took 47 s.
+One march then took 1,953 s of CPU time at tt and 2,090 s at ss, with five
+other marches sharing the 8 cores (`signoff sim signoff/forbit.toml macro
+--corner CORNER -j 1`, 2026-12-25), and read every word back at all five
+corners. The runs stay longer than the plan's budgets, so the whole CI run is
+longer than its 30-minute aim (see the README's results).
