@@ -55,7 +55,9 @@ The table below lists every finding, its severity, the fix and its coverage.
      - A kit clock gate (sg13g2_lgcp_1) stops every flip-flop clock but the EN
        flip-flop's while the macro is idle, and precharge is held on.
      - standby bench at ff, 1.32 V, 125 C with the clock running (the row's
-       figure) and stopped, VDD and VDDA apart. RESULT_DR3
+       figure) and stopped, VDD and VDDA apart. In the CI run of commit
+       8e9c5fb (2026-12-25): idd_ua = 8.91 with the clock running (VDD
+       7.75, VDDA 1.16) and 7.26 with it stopped, against 10 uA.
    * - DR4
      - A plain checkerboard cannot see an aliased address bit, because word k
        holds data set by its parity alone.

@@ -70,7 +70,35 @@ The table gives each row of the specification with the figure seen and the
 run that made it. All figures are from the schematic with estimated wire
 loads, because no block is drawn yet.
 
-RESULTS_TABLE
+Figures are from the CI run of commit 8e9c5fb on 2026-12-25 (`.ci/run` on a
+clean clone, `signoff run signoff/forbit.toml`), unless the row says otherwise.
+The verdict of that run was SIGNOFF OPEN, with every failing row in
+signoff/pending. The whole CI took 2,394 s (40 minutes) on 8 cores, above its
+30-minute aim: one 64-cycle march at ss alone took 2,090 s of CPU time
+(`signoff sim signoff/forbit.toml macro --corner ss -j 1`, 2026-12-25).
+
+| Row | Limit | Where | Figure | Status |
+|---|---|---|---|---|
+| function_typical | 0 bits read wrong | tt | 0 bits | met |
+| function | 0 bits read wrong | tt, ss, ff, sf, fs | 0 bits at each of the five corners | met |
+| access_time | at most 6 ns | ss, 1.08 V, -40 and 125 C | 2.86 ns (2.79 at -40 C) | met |
+| read_snm | at least 50 mV, mean - 3 sigma of 30 samples | all corners, 1.08 V, 125 C | 125.2 mV at ff (worst) | met |
+| write_margin | at least 200 mV | all corners, 1.32 V, -40 C | 399.7 mV at sf (worst) | met |
+| far_end_write | the far-end cell writes | ss, 1.08 V, -40 C | written = 1, with tau_ns = 5.04 | met |
+| active_power | at most 300 uW | tt, 50 MHz | 159.6 uW | met |
+| standby_current | at most 10 uA | ff, 1.32 V, 125 C | 8.91 uA (VDD 7.75, VDDA 1.16; 7.26 with CLK stopped) | met |
+| model_agreement | within 15 % | every corner | none: the model is not built | open |
+| sequencer_bench | 0 failures | RTL | none: the bench around the model is not built | open |
+| sequencer_reset | 0 unknown outputs | RTL, Icarus | 0 bits | met |
+| sequencer_routing, _setup, _hold | 0 violations, slack at least 0 | flow corners | none: the flow is not built | open |
+| standby_exit_and_reset (own row) | 0 bits read wrong | tt | 0 bits | met |
+| retention_voltage (stretch) | at most 600 mV, mean + 3 sigma of 30 samples | tt, 125 C | 149.0 mV | met |
+| read_error_probability (stretch) | below 1e-9 per bit | worst corner | none: the model is not built | open |
+| column_area (stretch) | reported | drawn column | none: the column is not drawn | open |
+
+The DR2 runs of the plan review (write_margin at sf with 1.32 V, read_snm at
+ff with 1.08 V) printed a cell supply equal to the row's supply; these and
+the other review runs are listed in doc/design_review.rst.
 
 ## 4. Use
 
