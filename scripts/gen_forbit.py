@@ -6,10 +6,11 @@
 benches/cells_save.inc, the storage nodes that macro benches save, and
 benches/cells_ic.inc, the array's power-up state."""
 
+import pathlib
 import sys
 
-WORDS = 16
-BITS = 16
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from measure.stimulus import BITS, WORDS, pattern  # noqa: E402
 
 
 def bus(name, width):
@@ -74,7 +75,7 @@ def cells_ic():
         "* power-up state of the array, the inverse checkerboard",
     ]
     for word in range(WORDS):
-        inverse = 0xAAAA if word % 2 == 0 else 0x5555
+        inverse = pattern(word) ^ 0xFFFF
         for bit in range(BITS):
             high = (inverse >> bit) & 1
             cell = f"xdut.xcol{bit}.xcell{word}"

@@ -40,6 +40,10 @@ def test_negative_or_no_delay_fails():
         worst_delay([1e-9, -1e-12])
 
 
+def figure(out, name):
+    return float(out.split(f"{name} = ")[1].split()[0])
+
+
 def synthetic_access(tmp_path, delay, wrong_bit=None):
     """CLK and Q of the access sequence with every read arriving delay after its edge."""
     cycles = stimulus.access()
@@ -75,10 +79,6 @@ def test_access_time_of_a_known_delay(tmp_path, capsys):
     assert figure(out, "tacc_ns") == pytest.approx(2.5, abs=0.02)
     assert figure(out, "late_bits") == 0
     assert "read_errors = 0" in out
-
-
-def figure(out, name):
-    return float(out.split(f"{name} = ")[1].split()[0])
 
 
 def test_wrong_word_counts_the_whole_cycle(tmp_path, capsys):
