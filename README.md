@@ -73,8 +73,12 @@ loads, because no block is drawn yet.
 Figures are from the CI run of commit 8e9c5fb on 2026-12-25 (`.ci/run` on a
 clean clone, `signoff run signoff/forbit.toml`), unless the row says otherwise.
 The verdict of that run was SIGNOFF OPEN, with every failing row in
-signoff/pending. The whole CI took 2,394 s (40 minutes) on 8 cores, above its
-30-minute aim: one 64-cycle march at ss alone took 2,090 s of CPU time
+signoff/pending. The CI run of commit bac3ad1 (clean clone, empty HOME) gave
+the same figures, row for row, and the same verdict.
+
+The whole CI took 2,394 s (40 minutes) on 8 cores in the run of 8e9c5fb and
+2,075 s (35 minutes) in the run of bac3ad1, both above its 30-minute aim: one
+64-cycle march at ss alone took 2,090 s of CPU time
 (`signoff sim signoff/forbit.toml macro --corner ss -j 1`, 2026-12-25).
 
 | Row | Limit | Where | Figure | Status |
