@@ -35,7 +35,7 @@ class Cycle:
 
 def pattern(word):
     """Checkerboard word: rows alternate between 0x5555 and 0xAAAA."""
-    return CHECKERBOARD if word % 2 == 0 else CHECKERBOARD ^ 0xFFFF
+    return CHECKERBOARD if word % 2 == 0 else invert(CHECKERBOARD)
 
 
 def invert(value):

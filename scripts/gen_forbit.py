@@ -10,7 +10,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from measure.stimulus import BITS, WORDS, pattern  # noqa: E402
+from measure.stimulus import BITS, WORDS, invert, pattern  # noqa: E402
 
 
 def bus(name, width):
@@ -75,7 +75,7 @@ def cells_ic():
         "* power-up state of the array, the inverse checkerboard",
     ]
     for word in range(WORDS):
-        inverse = pattern(word) ^ 0xFFFF
+        inverse = invert(pattern(word))
         for bit in range(BITS):
             high = (inverse >> bit) & 1
             cell = f"xdut.xcol{bit}.xcell{word}"
