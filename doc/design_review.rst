@@ -47,7 +47,8 @@ The table below lists every finding, its severity, the fix and its coverage.
      - Every bench below the macro takes all its supplies from {vdd} and prints
        vcell_v. Only macro benches read {vdda}, and no macro row sets vdd.
      - write_margin at sf with vdd=1.32 and read_snm at ff with vdd=1.08,
-       both printed vcell_v equal to the row's supply (1.32 V and 1.08 V).
+       both printed vcell_v equal to the row's supply (1.32 V and 1.08 V) in
+       the CI run of commit 82ebbc8 (2026-12-25).
    * - DR3
      - With every flip-flop clocked in standby the sequencer alone draws 24 to
        36 uA at ff, 1.32 V, and precharge toggled in standby.
@@ -65,7 +66,8 @@ The table below lists every finding, its severity, the fix and its coverage.
      - The macro bench runs a 64-cycle march: ascending write, ascending read
        each followed by a write of the inverse, descending read.
      - Unit test of the march against an ideal memory with each address bit
-       stuck low (tests/test_readback.py, all four bits caught). One 64-cycle march at tt outside CI, on a copy with a_q[3] tied low at
+       stuck low (tests/test_readback.py, all four bits caught). One
+       64-cycle march at tt outside CI, on a copy with a_q[3] tied low at
        the row decoder: read_errors = 128, half of the 256 bits read in the
        march, where the unaltered macro read 0 at every corner (`signoff sim
        signoff/forbit.toml macro --corner tt -j 1` on that copy, 2026-12-25).
@@ -79,8 +81,9 @@ The table below lists every finding, its severity, the fix and its coverage.
        precharge 3 ns or more after wl_en falls. Written is judged by reading
        the far-end cell back, both polarities, with tau inside 4.75 to
        5.25 ns.
-     - wl_rc at ss, -40 C. tau_ns = 5.04 and written = 1 (`signoff sim signoff/forbit.toml wl_rc
-       --corner ss`). A copy with precharge and the end of we_en moved up to
+     - wl_rc at ss, -40 C. tau_ns = 5.04 and written = 1 (`signoff sim
+       signoff/forbit.toml wl_rc --corner ss`, 2026-12-25). A run of the
+       same bench on a copy with precharge and the end of we_en moved up to
        the falling edge of wl_en also printed written = 1, because the cell
        is already flipped when precharge starts, so the 3 ns gap is kept as
        margin.
@@ -91,11 +94,12 @@ The table below lists every finding, its severity, the fix and its coverage.
      - Every current or data bench writes the cells first, and its post step
        prints no figure if any storage node lies between 0.2 and 0.8 of the
        supply when its window opens.
-     - Unit test of the mid-rail check (tests/test_readback.py). A standby run at ff, 125 C on a copy with
-       neither the pre-write nor the power-up state of the array did not
-       trip the check: the operating point had already settled every cell
-       to a rail, and the copy printed 8.52 uA. The check is therefore shown
-       by its unit test alone.
+     - Unit test of the mid-rail check (tests/test_readback.py). A run of
+       the standby bench at ff, 125 C on a copy with neither the pre-write
+       nor the power-up state of the array did not trip the check: the
+       operating point had already settled every cell to a rail, and the
+       copy printed 8.52 uA (2026-12-25). The check is therefore shown by
+       its unit test alone.
    * - DR7
      - Nine 64-cycle macro runs do not fit a 30-minute CI.
      - serious

@@ -101,8 +101,9 @@ The whole CI took 2,394 s (40 minutes) on 8 cores in the run of 8e9c5fb and
 | column_area (stretch) | reported | drawn column | none: the column is not drawn | open |
 
 The DR2 runs of the plan review (write_margin at sf with 1.32 V, read_snm at
-ff with 1.08 V) printed a cell supply equal to the row's supply; these and
-the other review runs are listed in doc/design_review.rst.
+ff with 1.08 V) printed a cell supply equal to the row's supply in the CI run
+of commit 82ebbc8; these and the other review runs are listed in
+doc/design_review.rst.
 
 ## 4. Use
 
