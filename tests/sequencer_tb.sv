@@ -78,12 +78,8 @@ module sequencer_tb;
         expect_bit("pre_n", pre_n, 1'b0);
     endtask
 
-    // One clock cycle. Inputs change in the low phase, the word-line phase is
-    // checked 5 ns after the rising edge and the precharge phase 5 ns after
-    // the falling edge. The check 0.5 ns after the falling edge sees sae end
-    // with the word line while rbl_done is still high.
-    // reset held for some edges: idle outputs and cleared registers at each,
-    // then released away from the rising edge
+    // Reset held for some rising edges, with idle outputs and cleared
+    // registers checked at each, then released away from the rising edge.
     task automatic hold_reset_then_release(input int edges);
         repeat (edges) begin
             @(posedge CLK);
@@ -95,6 +91,10 @@ module sequencer_tb;
         #2 RST_N = 1'b1;
     endtask
 
+    // One clock cycle. Inputs change in the low phase, the word-line phase is
+    // checked 5 ns after the rising edge and the precharge phase 5 ns after
+    // the falling edge. The check 0.5 ns after the falling edge sees sae end
+    // with the word line while rbl_done is still high.
     task automatic cycle(input logic enable, input logic write,
                          input logic [3:0] address, input logic [15:0] data);
         EN = enable;
