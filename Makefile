@@ -6,7 +6,12 @@ PDK_ROOT ?= /opt/pdk
 PDK      ?= ihp-sg13g2
 export PDK_ROOT PDK
 
-PYTHON   ?= python3
+# Python packages live in a virtual environment of the build, ahead of the
+# system's on PATH, so the benches' post steps run with the same packages
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 
@@ -16,9 +21,19 @@ SEQ_NET  := build/sequencer/sequencer.spice
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sequencer test signoff check demo generated clean
+.PHONY: all netlists sequencer venv test signoff check demo march generated clean
 
-all: netlists sequencer
+all: venv netlists sequencer
+
+# -----------------------------------------------------------------------------
+# Python environment
+# -----------------------------------------------------------------------------
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # -----------------------------------------------------------------------------
 # Leaf cells
@@ -45,7 +60,7 @@ $(SEQ_NET): rtl/sequencer.sv scripts/synth_sequencer.tcl scripts/verilog_to_spic
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
-test:
+test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -62,12 +77,18 @@ check: all
 # generated sources, committed beside their generators
 generated:
 	$(PYTHON) scripts/gen_forbit.py
-	for sequence in macro access power standby events; do \
+	for sequence in macro access power standby events duty; do \
 	  $(PYTHON) -m measure.stimulus $$sequence benches/stim_$$sequence.inc; \
 	done
 
-# main job: checkerboard march at the typical corner, words read back
+# two writes and four reads at the typical corner, words read back
+DEMO_RUN := build/signoff/forbit.sim.access/spec/access/tt
 demo: all
+	signoff sim signoff/forbit.toml access --corner tt -j 1
+	$(PYTHON) -m measure.readback access --outputs $(DEMO_RUN)/readback.txt --cells $(DEMO_RUN)/cells.txt
+
+# checkerboard march at the typical corner, about half an hour on one core
+march: all
 	signoff sim signoff/forbit.toml macro --corner tt -j 1
 	@cat build/signoff/forbit.sim.macro/spec/macro/tt/post.log
 

@@ -4,50 +4,67 @@ Forbit far-end write through an added word-line RC
 * ============================================================================
 
 .include $ROOT/spice/column.spice
+.include $ROOT/spice/replica_column.spice
+
+.csparam vsup = {vdd}
 
 vsupply vdd 0 {vdd}
 
 * ----------------------------------------------------------------------------
-* Control sources
+* Stimulus
 * ----------------------------------------------------------------------------
-* Clock edges at 20, 40, 60 and 80 ns: write 1, read, write 0, read. The word
-* line is high from 0.85 ns after each edge for 10 ns, and precharge starts
-* 3.5 ns after it falls, as the sequencer times them.
-vwl_en wl_en_source 0 pwl(0 0
-+ 20.85n 0 20.95n {vdd} 30.85n {vdd} 30.95n 0 40.85n 0 40.95n {vdd} 50.85n {vdd} 50.95n 0
-+ 60.85n 0 60.95n {vdd} 70.85n {vdd} 70.95n 0 80.85n 0 80.95n {vdd} 90.85n {vdd} 90.95n 0)
-vpre_n pre_n_source 0 pwl(0 0
-+ 20n 0 20.1n {vdd} 34.35n {vdd} 34.45n 0 40n 0 40.1n {vdd} 54.35n {vdd} 54.45n 0
-+ 60n 0 60.1n {vdd} 74.35n {vdd} 74.45n 0 80n 0 80.1n {vdd} 94.35n {vdd} 94.45n 0)
-vwe_en we_en_source 0 pwl(0 0
-+ 20.85n 0 20.95n {vdd} 34.35n {vdd} 34.45n 0 60.85n 0 60.95n {vdd} 74.35n {vdd} 74.45n 0)
-vd d_source 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
+* CLK rises at 20, 40, 60 and 80 ns: write 1, read, write 0, read. Inputs
+* move at the falling edge before the edge that takes them.
 
-* sense enable late in the pulse, because the far-end word line rises slowly
-vsae sae_source 0 pwl(0 0
-+ 49.85n 0 49.95n {vdd} 50.85n {vdd} 50.95n 0 89.85n 0 89.95n {vdd} 90.85n {vdd} 90.95n 0)
+vclk clk_src   0 pulse(0 {vdd} 20n 100p 100p 9.9n 20n)
+vrst rst_n_src 0 pwl(0 0 10n 0 10.1n {vdd})
+vwe  we_src    0 pwl(0 {vdd} 30n {vdd} 30.1n 0 50n 0 50.1n {vdd} 70n {vdd} 70.1n 0)
+vd   d_src     0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
 
-xbuffer_wl_en wl_en wl_en_source vdd 0 sg13g2_buf_1
-xbuffer_pre_n pre_n pre_n_source vdd 0 sg13g2_buf_2
-xbuffer_we_en we_en we_en_source vdd 0 sg13g2_buf_1
-xbuffer_d     d     d_source     vdd 0 sg13g2_buf_1
-xbuffer_sae   sae   sae_source   vdd 0 sg13g2_buf_2
+xbclk clk   clk_src   vdd 0 sg13g2_buf_4
+xbrst rst_n rst_n_src vdd 0 sg13g2_buf_1
+xbwe  we    we_src    vdd 0 sg13g2_buf_1
+xbd   d     d_src     vdd 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
-* Word line with added RC
+* Sequencer and the macro's control drivers
+* ----------------------------------------------------------------------------
+
+xseq clk rst_n vdd we vdd vdd vdd vdd
++ d 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ rbl_done a_q0 a_q1 a_q2 a_q3
++ d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15
++ wl_en_seq pre_n_seq we_en_seq sae_seq vdd 0 sequencer
+
+xdrv_wl_en wl_en wl_en_seq vdd 0 sg13g2_buf_4
+xdrv_pre_n pre_n pre_n_seq vdd 0 sg13g2_buf_16
+xdrv_we_en we_en we_en_seq vdd 0 sg13g2_buf_8
+xdrv_sae   sae   sae_seq   vdd 0 sg13g2_buf_8
+
+* ----------------------------------------------------------------------------
+* Word lines with added RC
 * ----------------------------------------------------------------------------
 * Sized for 5.0 ns at ss, -40 C and wcs: rhigh at about 1.45 times its
-* nominal sheet there, cap_cmim at 1.1 times.
+* nominal sheet there, cap_cmim at 1.1 times. The replica word line gets the
+* same RC, as it runs the same length to the replica column.
+
 xdriver vdd vdd wl_en wl_near vdd 0 row_driver
 xrc     wl_near wl_far 0 rhigh w=1u l=2.10u m=1 b=0
 xcrc    wl_far 0 cap_cmim w=22u l=22u
 cwire   wl_far 0 8f
 
+xdriver_replica vdd vdd wl_en rwl_near vdd 0 row_driver
+xrc_replica     rwl_near rwl 0 rhigh w=1u l=2.10u m=1 b=0
+xcrc_replica    rwl 0 cap_cmim w=22u l=22u
+cwire_replica   rwl 0 10f
+
 * ----------------------------------------------------------------------------
-* Column, far-end cell on wl15
+* Column with the far-end cell on wl15, replica column, output
 * ----------------------------------------------------------------------------
-xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl_far pre_n we_en d sae out outb bl blb
+
+xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl_far pre_n we_en d_q0 sae out outb bl blb
 + vdd vdd 0 column
+xrep rwl pre_n rbl_done rbl vdd vdd 0 replica_column
 
 xlatch outb out q vdd 0 dout_latch
 xload  q_load q vdd 0 sg13g2_inv_1
@@ -57,12 +74,11 @@ cload  q 0 10f
 .ic v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={vdd}
 
 .options klu
-.csparam vsup={vdd}
 .tran 0.1n 100n
 
 .control
 set num_threads=1
-save v(wl_near) v(wl_far) v(q) v(xcol.xcell15.q)
+save v(clk) v(wl_near) v(wl_far) v(q) v(xcol.xcell15.q)
 run
 
 let half = vsup/2

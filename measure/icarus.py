@@ -4,8 +4,9 @@
 """Run the sequencer testbench on the RTL or the gate netlist in Icarus.
 
 As a sign-off bench it prints unknown_outputs, the count of outputs seen as
-X or Z after reset, and checks, the number of comparisons made. The bench
-fails when Icarus does not build or run, or prints too few lines.
+X or Z after reset, ordering_failures, the count of outputs seen at the wrong
+level in a cycle, and checks, the number of comparisons made. The bench fails
+when Icarus does not build or run, or prints too few lines.
 """
 
 import argparse
@@ -67,6 +68,7 @@ def main(argv=None):
         return 1
     print(f"checks = {figures['checks']}")
     print(f"unknown_outputs = {figures['unknown_outputs']}")
+    print(f"ordering_failures = {figures['failures']}")
     return 0
 
 

@@ -12,6 +12,7 @@ read, and the run gives no figure if any of them lies in the band.
 
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -90,6 +91,10 @@ def midrail_nodes(vectors, time, supply):
     return [name for name in names if LOW < sample(vectors, name, time) / supply < HIGH]
 
 
+# sequences whose every cell is compared with its last write at the end of the run
+CELLS_KEPT = ("duty",)
+
+
 def window_opens(sequence, cycles):
     """Time at which storage nodes must be settled: the first read, or standby's window."""
     checks = stimulus.read_checks(cycles)
@@ -100,6 +105,32 @@ def window_opens(sequence, cycles):
     raise ReadbackError(f"sequence {sequence} has neither a read nor a window")
 
 
+CELL = re.compile(r"xcol(\d+)\.xcell(\d+)[._]q\)?$")
+
+
+def cell_errors(vectors, cycles, time, supply):
+    """Cells whose state at one time differs from the sequence's last write.
+
+    A cell counts as 1 when its node q lies above half the array supply. Every
+    bit of every word must have been saved.
+    """
+    expected = stimulus.final_words(cycles)
+    seen = set()
+    errors = 0
+    for name in vectors:
+        match = CELL.search(name)
+        if not match:
+            continue
+        bit, word = int(match.group(1)), int(match.group(2))
+        seen.add((bit, word))
+        state = sample(vectors, name, time) > supply / 2
+        errors += state != bool((expected[word] >> bit) & 1)
+    missing = stimulus.BITS * stimulus.WORDS - len(seen)
+    if missing:
+        raise ReadbackError(f"{missing} storage nodes were not saved")
+    return errors
+
+
 def check_cells(path, sequence, cycles):
     cells = load(path)
     array_supply = float(np.median(column(cells, "vdda")))
@@ -107,6 +138,7 @@ def check_cells(path, sequence, cycles):
     if stuck:
         raise ReadbackError(f"{len(stuck)} storage nodes at mid-rail when the window opens, "
                             f"first {stuck[0]}")
+    return cells, array_supply
 
 
 def main(argv=None):
@@ -120,10 +152,14 @@ def main(argv=None):
     try:
         if not checks:
             raise ReadbackError(f"sequence {args.sequence} has no read")
-        check_cells(args.cells, args.sequence, cycles)
+        cells, array_supply = check_cells(args.cells, args.sequence, cycles)
         outputs = load(args.outputs)
         supply = float(np.median(column(outputs, "vdd")))
         errors, words = read_errors(outputs, checks, supply)
+        changed = None
+        if args.sequence in CELLS_KEPT:
+            end = float(column(cells, "time")[-1])
+            changed = cell_errors(cells, cycles, end, array_supply)
     except ReadbackError as error:
         print(f"readback failed: {error}", file=sys.stderr)
         return 1
@@ -132,6 +168,8 @@ def main(argv=None):
         print(f"cycle {index:3d}  address {cycles[index].address:2d}  read 0x{word:04X}  "
               f"expected 0x{expect:04X}  {mark}")
     print(f"read_errors = {errors}")
+    if changed is not None:
+        print(f"cell_errors = {changed}")
     return 0
 
 

@@ -18,10 +18,11 @@ module sequencer (
     output logic        sae
 );
 
-    // Precharge starts this many delay cells after wl_en falls. The chain
-    // must give 3 ns at ff, 1.32 V, -40 C, yet at ss, 1.08 V, 125 C it is
-    // 2.4 times slower and must still end 1 ns before the next rising edge.
-    localparam int GAP_CELLS = 13;
+    // Precharge starts this many delay cells after wl_en falls, enough for
+    // the near end of the word line to fall first. A longer gap buys nothing
+    // (the far-end cell has flipped before its word line falls) and eats the
+    // precharge window at ss, 125 C, where the cells are 2.4 times slower.
+    localparam int GAP_CELLS = 2;
 
     logic gclk;
     logic register_clock;

@@ -10,7 +10,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from measure.stimulus import BITS, WORDS, invert, pattern  # noqa: E402
+from measure.stimulus import BITS, WORDS, power_up  # noqa: E402
 
 
 def bus(name, width):
@@ -75,9 +75,9 @@ def cells_ic():
         "* power-up state of the array, the inverse checkerboard",
     ]
     for word in range(WORDS):
-        inverse = invert(pattern(word))
+        state = power_up(word)
         for bit in range(BITS):
-            high = (inverse >> bit) & 1
+            high = (state >> bit) & 1
             cell = f"xdut.xcol{bit}.xcell{word}"
             q, qb = ("{vdda}", "0") if high else ("0", "{vdda}")
             lines.append(f".ic v({cell}.q)={q} v({cell}.qb)={qb}")

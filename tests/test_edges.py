@@ -99,3 +99,62 @@ def test_missing_clock_gives_no_access_time(tmp_path, capsys):
     np.savetxt(path, table, header=path.read_text().splitlines()[0], comments="")
     assert access.main(["--outputs", str(path), "--cells", str(tmp_path / "cells.txt")]) == 1
     assert "tacc_ns" not in capsys.readouterr().out
+
+
+# -----------------------------------------------------------------------------
+# Thresholds and worst-picking on real edges
+# -----------------------------------------------------------------------------
+
+def ramp_access(tmp_path, delays, rise_time):
+    """Access sequence whose reads ramp over rise_time, bit by bit delayed.
+
+    delays maps (read cycle, bit) to its start after the clock's 50% point;
+    others start at 1 ns. The clock ramps over 200 ps.
+    """
+    cycles = stimulus.access()
+    grid = np.arange(0.0, stimulus.stop_time(cycles), 5e-12)
+    supply = 1.2
+    clock = np.zeros_like(grid)
+    for index in range(-1, len(cycles) + 1):
+        rise = stimulus.edge_time(index)
+        up = np.clip((grid - rise) / 200e-12, 0, 1)
+        down = np.clip((grid - rise - stimulus.PERIOD / 2) / 200e-12, 0, 1)
+        clock = np.maximum(clock, supply * (up - down) * (grid < rise + stimulus.PERIOD))
+    columns = [grid, np.full_like(grid, supply), clock]
+    checks = stimulus.read_checks(cycles)
+    for bit in range(stimulus.BITS):
+        trace = np.zeros_like(grid)
+        previous = 0
+        for index, _, word in checks:
+            level = (word >> bit) & 1
+            start = stimulus.edge_time(index) + 100e-12 + delays.get((index, bit), 1e-9)
+            step = np.clip((grid - start) / rise_time, 0, 1)
+            after = grid >= stimulus.edge_time(index)
+            trace[after] = supply * (previous + (level - previous) * step[after])
+            previous = level
+        columns.append(trace)
+    cells = tmp_path / "cells.txt"
+    np.savetxt(cells, np.column_stack([grid[::400], np.full(grid[::400].shape, supply),
+                                       np.full(grid[::400].shape, supply)]),
+               header="time vdda xdut.xcol0.xcell0.q", comments="")
+    path = tmp_path / "readback.txt"
+    header = "time v(vdd) v(clk) " + " ".join(f"v(q{bit})" for bit in range(stimulus.BITS))
+    np.savetxt(path, np.column_stack(columns), header=header, comments="")
+    return path, cells
+
+
+def test_access_time_is_taken_at_half_the_supply(tmp_path, capsys):
+    # the outputs ramp over 2 ns from 1 ns after the clock's midpoint, so
+    # only a 50% threshold on both gives 2 ns
+    path, cells = ramp_access(tmp_path, {}, 2e-9)
+    assert access.main(["--outputs", str(path), "--cells", str(cells)]) == 0
+    assert figure(capsys.readouterr().out, "tacc_ns") == pytest.approx(2.0, abs=0.01)
+
+
+@pytest.mark.parametrize("slow_read", [3, 5])
+def test_slowest_bit_sets_the_access_time_in_either_read(tmp_path, capsys, slow_read):
+    # one bit 1.7 ns late in an early or a late read, another 0.4 ns late in the other
+    other = 5 if slow_read == 3 else 3
+    path, cells = ramp_access(tmp_path, {(slow_read, 6): 2.7e-9, (other, 9): 1.4e-9}, 0.2e-9)
+    assert access.main(["--outputs", str(path), "--cells", str(cells)]) == 0
+    assert figure(capsys.readouterr().out, "tacc_ns") == pytest.approx(2.8, abs=0.01)

@@ -161,3 +161,79 @@ def test_events_open_with_single_accesses_after_standby():
     woken = [index for index in range(1, len(cycles))
              if cycles[index].enable and not cycles[index - 1].enable]
     assert [cycles[index].write for index in woken] == [1, 0]
+
+
+# -----------------------------------------------------------------------------
+# Clock edges
+# -----------------------------------------------------------------------------
+
+def clock_points(high=stimulus.PERIOD / 2):
+    text = stimulus.clock(stimulus.access(), high)
+    values = text.split("pwl(")[1].rstrip(")").split()
+    return [(float(values[k].rstrip("n")), values[k + 1]) for k in range(0, len(values), 2)]
+
+
+def test_clock_edges_of_the_access_sequence():
+    points = clock_points()
+    # first rise one period before cycle 0, 100 ps edges, high for half the period
+    assert points[:5] == [(0.0, "0"), (10.0, "0"), (10.1, "{vdd}"), (20.0, "{vdd}"), (20.1, "0")]
+    rises = [time for (time, level), (_, before) in zip(points[1:], points) if level == "{vdd}"
+             and before == "0"]
+    assert rises[:3] == pytest.approx([10.1, 30.1, 50.1])
+    assert len(rises) == len(stimulus.access()) + 2
+
+
+def test_clock_high_time_follows_the_duty():
+    points = clock_points(12e-9)
+    assert points[3] == (22.0, "{vdd}") and points[4] == (22.1, "0")
+    assert points[5] == (30.0, "0")
+
+
+# -----------------------------------------------------------------------------
+# Cells kept through a sequence
+# -----------------------------------------------------------------------------
+
+def write_cells(path, words, flipped=(), drop=None):
+    grid = np.linspace(0, 1e-7, 5)
+    names, columns = ["time", "v(vdda)"], [grid, np.full_like(grid, SUPPLY)]
+    for word in range(stimulus.WORDS):
+        for bit in range(stimulus.BITS):
+            if (bit, word) == drop:
+                continue
+            level = (words[word] >> bit) & 1
+            if (bit, word) in flipped:
+                level ^= 1
+            names.append(f"v(xdut.xcol{bit}.xcell{word}.q)")
+            columns.append(np.full_like(grid, SUPPLY * level))
+    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
+
+
+def test_final_words_follow_the_writes():
+    words = stimulus.final_words(stimulus.access())
+    assert words[15] == stimulus.pattern(1) and words[0] == stimulus.pattern(0)
+    assert words[7] == stimulus.power_up(7) == stimulus.invert(stimulus.pattern(7))
+
+
+def test_kept_cells_give_no_error_and_flipped_ones_count(tmp_path):
+    cycles = stimulus.access()
+    path = tmp_path / "cells.txt"
+    write_cells(path, stimulus.final_words(cycles))
+    assert readback.cell_errors(readback.load(path), cycles, 1e-7, SUPPLY) == 0
+    write_cells(path, stimulus.final_words(cycles), flipped=[(0, 0), (15, 9), (4, 15)])
+    assert readback.cell_errors(readback.load(path), cycles, 1e-7, SUPPLY) == 3
+
+
+def test_extracted_cell_names_are_read_too(tmp_path):
+    cycles = stimulus.access()
+    path = tmp_path / "cells.txt"
+    write_cells(path, stimulus.final_words(cycles), flipped=[(3, 3)])
+    path.write_text(path.read_text().replace(".q)", "_q)", 1 << 12))
+    assert readback.cell_errors(readback.load(path), cycles, 1e-7, SUPPLY) == 1
+
+
+def test_a_cell_not_saved_fails(tmp_path):
+    cycles = stimulus.access()
+    path = tmp_path / "cells.txt"
+    write_cells(path, stimulus.final_words(cycles), drop=(7, 7))
+    with pytest.raises(readback.ReadbackError):
+        readback.cell_errors(readback.load(path), cycles, 1e-7, SUPPLY)
