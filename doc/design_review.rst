@@ -13,7 +13,8 @@ The plan was reviewed before any circuit was designed, against the
 requirements and the locked limits, by reviewers who had no part in it. Each
 finding below is a case worked by hand that breaks the plan, with the fix that
 was taken and the test or run that covers it. No requirement was eased. A
-second reading of the plan added cases R1 to R3. Results name the run that
+second reading of the plan added cases R1 to R3, and the review of the first
+cut, in which every block was transistors on the schematic, added R4 to R12. Results name the run that
 made them; "open" means that the covering part is not built yet, and every
 such item stands in signoff/pending.
 
@@ -156,3 +157,97 @@ The table below lists every finding, its severity, the fix and its coverage.
        to be constrained to settle before wl_en with the decoder delay and
        0.2 ns, at both flow corners.
      - Open: the sequencer flow is not built yet.
+   * - R4
+     - Precharge started 13 delay cells after wl_en fell, 7.6 ns at ss,
+       1.08 V, 125 C, so it lasted 1.1 ns at 50% duty and vanished with CLK
+       high for 11 ns. With CLK high for 12 ns, 3 of 8 reads returned the
+       word of the read before.
+     - serious
+     - Precharge starts two delay cells after wl_en falls, enough for the
+       near end of the word line to fall first (note "Precharge lost at a
+       long clock phase").
+     - Own row precharge_window (sequencer_timing at ss, 125 C, at least
+       3 ns): 7.37 ns. Own rows reads_at_60_percent_duty and
+       cells_kept_at_60_percent_duty (duty testbench, the access sequence
+       with CLK high for 12 ns at ss, 1.08 V, 125 C): read_errors = 0 and
+       cell_errors = 0 (`signoff sim signoff/forbit.toml duty --corner ss
+       --at temp=125`, commit 534bc5a, 2026-12-25).
+   * - R5
+     - The march sampled Q 18 ns after the rising edge, so a read valid only
+       after 6 ns passed the function rows.
+     - moderate
+     - Q is sampled 6 ns after each rising edge, the specification's access
+       limit, in every macro testbench.
+     - Rows function_typical and function at five corners; the march at tt
+       read 0 bits wrong with the 6 ns sample (`signoff sim
+       signoff/forbit.toml macro --corner tt`, commit 534bc5a, 2026-12-25).
+   * - R6
+     - The Icarus testbench's own ordering failures were required but never
+       printed or judged, so sequencer_reset stayed met when they failed.
+     - serious
+     - The reset bench prints them as ordering_failures, held to 0 by the
+       own row sequencer_ordering.
+     - Planted fault sae_on_writes (sense enable gated by the registered EN
+       in place of the registered read): a patched copy printed
+       ordering_failures = 7 (`python3 -m measure.icarus rtl`), and the
+       [[fault]] entry fails the row sequencer_ordering in every CI run.
+   * - R7
+     - Every write of the power testbench put back the word's power-up
+       state, so active_uw left out the write current.
+     - moderate
+     - Each write of the power sequence now writes the inverse of its
+       word's power-up state, so all 16 cells flip.
+     - Row active_power; unit tests of the power arithmetic with unequal
+       supplies and of the averaging window (tests/test_supply.py).
+   * - R8
+     - Eight testbenches fed no row, so CI never ran them.
+     - serious
+     - Own rows decoder_one_hot, column_read_write, replica_differential
+       (170 mV, the budget of the bitline differential), sense_offset_sigma
+       (15 mV over 30 samples), cell_read_current (15 uA at ss, -40 C),
+       precharge_window and address_setup (0.2 ns), and stretch rows hold_snm
+       and write_snm, for which the architecture names no budget.
+     - The rows run in every CI. Working runs at every corner of
+       decoder, column_rw and replica, and cell_current at ss (32.8 uA),
+       met their bounds (commit 534bc5a, 2026-12-25).
+   * - R9
+     - The measurement tests missed the power arithmetic, the 50% threshold
+       of the access time, the worst-pick in both orders, a bad currents
+       file beside a valid cells file and the stimulus clock edges.
+     - moderate
+     - Tests with known answers for each (tests/test_supply.py,
+       tests/test_edges.py, tests/test_readback.py).
+     - pytest in every CI run.
+   * - R10
+     - Neither README command installed the Python packages, and the demo
+       ran the 64-cycle march for about half an hour.
+     - moderate
+     - make builds a virtual environment from requirements.txt (numpy 2 or
+       newer for numpy.trapezoid, pytest) ahead of every target, make demo
+       runs the 6-cycle access sequence and prints its words, and make march
+       keeps the march.
+     - The README gives each command's run time from its runs.
+   * - R11
+     - The far-end write testbench typed its own control edges and called
+       them the sequencer's.
+     - serious
+     - wl_rc now drives the column from the synthesised sequencer through
+       the macro's control drivers, with the replica word line through the
+       same RC, so sense enable follows the slow word line.
+     - Row far_end_write: written = 1, tau_ns = 5.04 at ss, -40 C
+       (`signoff sim signoff/forbit.toml wl_rc --corner ss`, commit 534bc5a,
+       2026-12-25).
+   * - R12
+     - The whole CI took 160 CPU-minutes, most of it in the five 64-cycle
+       marches, against a budget of 150 with the extracted column still to
+       come.
+     - serious
+     - The 13-cell gap chain of R4 switched 26 times a cycle and forced
+       small timesteps through most of the clock's low phase. The first
+       70 ns of the access testbench at ss, 125 C, run by hand with ngspice's
+       rusage, took 3,993 transient iterations at 820 timepoints (71 s) with
+       the first-cut sequencer of commit d8b89e3, and 2,126 iterations at 457
+       timepoints (37 s) with two cells. The march at tt then took 850 s of
+       CPU in place of 1,953 s.
+     - CPU time of the final CI, in the README's results.
+
