@@ -62,14 +62,19 @@ def synthetic_access(tmp_path, delay, wrong_bit=None):
                 level ^= 1
             trace[grid >= stimulus.edge_time(index) + delay] = supply * level
         columns.append(trace)
+    return write_access_files(tmp_path, columns, supply)[0]
+
+
+def write_access_files(tmp_path, columns, supply):
+    """readback.txt from time, VDD, CLK and Q columns, and a settled cells.txt."""
+    grid = columns[0][::100]
     cells = tmp_path / "cells.txt"
-    np.savetxt(cells, np.column_stack([grid[::100], np.full(grid[::100].shape, supply),
-                                       np.full(grid[::100].shape, supply)]),
+    np.savetxt(cells, np.column_stack([grid, np.full(grid.shape, supply), np.full(grid.shape, supply)]),
                header="time vdda xdut.xcol0.xcell0.q", comments="")
     path = tmp_path / "readback.txt"
     header = "time v(vdd) v(clk) " + " ".join(f"v(q{bit})" for bit in range(stimulus.BITS))
     np.savetxt(path, np.column_stack(columns), header=header, comments="")
-    return path
+    return path, cells
 
 
 def test_access_time_of_a_known_delay(tmp_path, capsys):
@@ -133,14 +138,7 @@ def ramp_access(tmp_path, delays, rise_time):
             trace[after] = supply * (previous + (level - previous) * step[after])
             previous = level
         columns.append(trace)
-    cells = tmp_path / "cells.txt"
-    np.savetxt(cells, np.column_stack([grid[::400], np.full(grid[::400].shape, supply),
-                                       np.full(grid[::400].shape, supply)]),
-               header="time vdda xdut.xcol0.xcell0.q", comments="")
-    path = tmp_path / "readback.txt"
-    header = "time v(vdd) v(clk) " + " ".join(f"v(q{bit})" for bit in range(stimulus.BITS))
-    np.savetxt(path, np.column_stack(columns), header=header, comments="")
-    return path, cells
+    return write_access_files(tmp_path, columns, supply)
 
 
 def test_access_time_is_taken_at_half_the_supply(tmp_path, capsys):
