@@ -23,7 +23,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists sequencer venv test signoff check demo march generated clean
 
-all: venv netlists sequencer
+all: venv netlists sequencer layout
 
 # -----------------------------------------------------------------------------
 # Python environment
@@ -56,6 +56,30 @@ $(SEQ_NET): rtl/sequencer.sv scripts/synth_sequencer.tcl scripts/verilog_to_spic
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -c scripts/synth_sequencer.tcl -l $(@D)/yosys.log
 	$(PYTHON) scripts/verilog_to_spice.py build/sequencer/sequencer.v $@
+
+# -----------------------------------------------------------------------------
+# Layout: the column, drawn by a Magic script, and the schematic LVS holds it to
+# -----------------------------------------------------------------------------
+.PHONY: layout
+MAGICRC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+COLUMN_LEAVES := bitcell precharge write_driver sense_amp
+
+layout: build/layout/column.gds build/layout/column_schematic.spice
+
+build/layout/column.gds: layout/column.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl > $(@D)/column.log 2>&1
+	@test -s $@ || { echo "no GDS in $@, see $(@D)/column.log"; exit 1; }
+
+build/layout/column_schematic.spice: $(COLUMN_LEAVES:%=build/xschem/%.spice) spice/column.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+# picture of the drawn column, committed; KLayout's Python ($PYTHON_EXE) draws it
+.PHONY: layout-plot
+PYTHON_EXE ?= python3
+layout-plot: build/layout/column.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/column.gds column doc/column_layout.png
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
@@ -91,6 +115,21 @@ demo: all
 march: all
 	signoff sim signoff/forbit.toml macro --corner tt -j 1
 	@cat build/signoff/forbit.sim.macro/spec/macro/tt/post.log
+
+# -----------------------------------------------------------------------------
+# Sweeps outside CI
+# -----------------------------------------------------------------------------
+# three runs at a time, each in its own folder under build/sweeps
+.PHONY: crossings margin-sweep grid
+
+crossings: venv netlists sequencer
+	$(PYTHON) scripts/sweeps.py crossings
+
+margin-sweep: venv netlists sequencer
+	$(PYTHON) scripts/sweeps.py margin
+
+grid: venv netlists sequencer
+	$(PYTHON) scripts/sweeps.py grid
 
 clean:
 	rm -rf build

@@ -10,6 +10,7 @@ ends the run with an error and no figure.
 
 import argparse
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -32,6 +33,8 @@ METALS = {"Metal1":    (8, 0),
           "Metal4":    (50, 0),
           "Metal5":    (67, 0),
           "TopMetal2": (134, 0)}
+
+BITLINES = ("bl", "blb")
 
 LU_B_REACH_UM = 20.0
 LU_B_STEP_UM  = 0.5
@@ -181,6 +184,51 @@ def wide_metal(layout, cell):
 
 
 # -----------------------------------------------------------------------------
+# Bitline wiring from the extracted netlist
+# -----------------------------------------------------------------------------
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def value(text):
+    """A SPICE number such as 1.75e-15 or 83f, in SI units."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)", text.lower())
+    if not match or (match.group(2) and match.group(2)[0] not in SCALES):
+        raise LayoutError(f"capacitor value {text} is not a number")
+    return float(match.group(1)) * SCALES.get(match.group(2)[:1], 1.0)
+
+
+def wire_capacitance(path, top, nets):
+    """Sum of the capacitors on each net inside subcircuit top, in farads."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise LayoutError(f"{path}: {error}") from None
+    totals = dict.fromkeys(nets, 0.0)
+    inside = found = False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == top
+            found = found or inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("c") and len(words) >= 4:
+            for net in set(words[1:3]) & set(nets):
+                totals[net] += value(words[3])
+    if not found:
+        raise LayoutError(f"{path}: no subcircuit {top}")
+    empty = [net for net, total in totals.items() if total <= 0]
+    if empty:
+        raise LayoutError(f"{path}: no wiring capacitance on {', '.join(empty)}")
+    return totals
+
+
+# -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
 
@@ -188,12 +236,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("gds")
     parser.add_argument("top")
+    parser.add_argument("--netlist", help="extracted netlist of the cell, for the bitline wiring")
     args = parser.parse_args(argv)
 
     try:
         layout, cell = load(args.gds, args.top)
         violations, worst = lu_b(layout, cell)
         errors = wide_metal(layout, cell)
+        bitlines = wire_capacitance(args.netlist, args.top, BITLINES) if args.netlist else None
     except LayoutError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 1
@@ -209,6 +259,11 @@ def main(argv=None):
     for rule, found, required in errors:
         print(f"layout_rules: {rule} space {found:.3f} um, rule {required:.3f} um",
               file=sys.stderr)
+    if bitlines:
+        true, complement = (bitlines[net] for net in BITLINES)
+        print(f"bl_wire_ff = {true * 1e15:.3f}")
+        print(f"blb_wire_ff = {complement * 1e15:.3f}")
+        print(f"bitline_wire_mismatch_pct = {200 * abs(true - complement) / (true + complement):.3f}")
     return 0
 
 

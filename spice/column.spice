@@ -28,9 +28,4 @@ xprecharge bl blb pre_n vdd precharge
 xwrite     bl blb d we_en vdd vss write_driver
 xsense     bl blb sae out outb vdd vss sense_amp
 
-* estimated wire
-* Metal2 over 16 cells at 2 um pitch and about 30 um of periphery, 0.2 fF/um
-cwire_bl  bl  vss 12f
-cwire_blb blb vss 12f
-
 .ends column

@@ -237,3 +237,65 @@ def test_missing_top_cell_fails(tmp_path):
 
 def test_layout_without_active_fails(tmp_path):
     assert_fails(run(draw(tmp_path / "case.gds", pair(METAL2, 0.20, 2.0))))
+
+
+# -----------------------------------------------------------------------------
+# Bitline wiring from an extracted netlist
+# -----------------------------------------------------------------------------
+
+NETLIST = """* column, extracted
+.subckt other bl blb vss
+C0 bl vss 100f
+.ends
+.subckt column wl0 bl blb vss
+X0 bl wl0 q vss sg13_lv_nmos w=0.2u l=0.13u
+Cw0 bl blb {coupling}
+Cw1 bl vss {bl}
+Cw2 blb vss {blb}
+Cw3 wl0 vss 3f
+.ends
+"""
+
+
+def clean_gds(tmp_path):
+    return draw(tmp_path / "case.gds", BASE)
+
+
+def with_netlist(tmp_path, **values):
+    path = tmp_path / "column.spice"
+    path.write_text(NETLIST.format(**values))
+    return run_netlist(clean_gds(tmp_path), path)
+
+
+def run_netlist(gds, netlist):
+    return subprocess.run([sys.executable, "-m", "measure.layout_rules", str(gds), TOP,
+                           "--netlist", str(netlist)], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_bitline_wiring_sums_every_capacitor_on_the_net(tmp_path):
+    # coupling between the bitlines counts on both; the other subcircuit not at all
+    found = figures(with_netlist(tmp_path, coupling="2f", bl="9e-15", blb="11f"))
+    assert found["bl_wire_ff"] == pytest.approx(11.0, abs=1e-3)
+    assert found["blb_wire_ff"] == pytest.approx(13.0, abs=1e-3)
+    assert found["bitline_wire_mismatch_pct"] == pytest.approx(16.667, abs=1e-2)
+
+
+@pytest.mark.parametrize("bl, blb", [("10f", "12f"), ("12f", "10f")])
+def test_bitline_mismatch_in_either_order(tmp_path, bl, blb):
+    found = figures(with_netlist(tmp_path, coupling="0.5f", bl=bl, blb=blb))
+    assert found["bitline_wire_mismatch_pct"] == pytest.approx(200 * 2 / 23, abs=1e-2)
+
+
+def test_missing_or_garbled_netlist_fails(tmp_path):
+    assert_fails(run_netlist(clean_gds(tmp_path), tmp_path / "absent.spice"))
+    assert_fails(with_netlist(tmp_path, coupling="2f", bl="nine", blb="11f"))
+
+
+def test_netlist_without_the_cell_or_its_bitline_fails(tmp_path):
+    path = tmp_path / "column.spice"
+    path.write_text(NETLIST.replace(".subckt column", ".subckt columnx").format(
+        coupling="2f", bl="9f", blb="11f"))
+    assert_fails(run_netlist(clean_gds(tmp_path), path))
+    path.write_text(NETLIST.replace("Cw0 bl blb {coupling}\n", "").replace(
+        "Cw2 blb vss {blb}\n", "").format(bl="9f"))
+    assert_fails(run_netlist(clean_gds(tmp_path), path))
