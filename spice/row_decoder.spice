@@ -33,28 +33,29 @@ xrow15 low3 high3 wl_en wl15 vdd vss row_driver
 xrow_replica vdd vdd wl_en rwl vdd vss row_driver
 
 * ----------------------------------------------------------------------------
-* Estimated wire, Metal1 at 0.2 fF/um
+* Estimated wire
 * ----------------------------------------------------------------------------
-* The word-line wire is about 35 ohm, so its RC is under 1 ps and the far end
-* is taken as the driver output. rwl runs the length of a word line to the
-* replica column at the far end, then down its four active cells.
+* The drawn columns carry the word lines across the array, so only the few um
+* of Metal3 from each driver to the first column are estimated here, at
+* 0.2 fF/um. rwl runs the length of a word line to the replica column at the
+* far end, then down its four active cells.
 
-cwl0   wl0   vss 8f
-cwl1   wl1   vss 8f
-cwl2   wl2   vss 8f
-cwl3   wl3   vss 8f
-cwl4   wl4   vss 8f
-cwl5   wl5   vss 8f
-cwl6   wl6   vss 8f
-cwl7   wl7   vss 8f
-cwl8   wl8   vss 8f
-cwl9   wl9   vss 8f
-cwl10  wl10  vss 8f
-cwl11  wl11  vss 8f
-cwl12  wl12  vss 8f
-cwl13  wl13  vss 8f
-cwl14  wl14  vss 8f
-cwl15  wl15  vss 8f
+cwl0   wl0   vss 1f
+cwl1   wl1   vss 1f
+cwl2   wl2   vss 1f
+cwl3   wl3   vss 1f
+cwl4   wl4   vss 1f
+cwl5   wl5   vss 1f
+cwl6   wl6   vss 1f
+cwl7   wl7   vss 1f
+cwl8   wl8   vss 1f
+cwl9   wl9   vss 1f
+cwl10  wl10  vss 1f
+cwl11  wl11  vss 1f
+cwl12  wl12  vss 1f
+cwl13  wl13  vss 1f
+cwl14  wl14  vss 1f
+cwl15  wl15  vss 1f
 crwl   rwl   vss 10f
 
 * predecode lines and wl_en, one decoder height each
