@@ -105,11 +105,11 @@ generated:
 	  $(PYTHON) -m measure.stimulus $$sequence benches/stim_$$sequence.inc; \
 	done
 
-# two writes and four reads at the typical corner, words read back
-DEMO_RUN := build/signoff/forbit.sim.access/spec/access/tt
+# four writes, each read back in the next cycle, at the typical corner
+DEMO_RUN := build/signoff/forbit.sim.power/spec/power/tt
 demo: all
-	signoff sim signoff/forbit.toml access --corner tt -j 1
-	$(PYTHON) -m measure.readback access --outputs $(DEMO_RUN)/readback.txt --cells $(DEMO_RUN)/cells.txt
+	signoff sim signoff/forbit.toml power --corner tt -j 1
+	$(PYTHON) -m measure.readback power --outputs $(DEMO_RUN)/readback.txt --cells $(DEMO_RUN)/cells.txt
 
 # checkerboard march at the typical corner, about half an hour on one core
 march: all

@@ -46,6 +46,19 @@ devices and alpha 1 in width between pull-up and access devices. The one
 departure, a pull-up length of 0.20 um, and its reason are given in
 doc/bitcell_sizing.rst.
 
+One column (16 bitcells, the precharge and equalizer, the write driver and the
+sense amplifier) is drawn by layout/column.tcl in Magic from the kit's own
+device generators, at a pitch of 3.6 um and a height of 74.07 um, so that 16
+copies abut into the core (doc/column_layout.png). Bitcells are mirrored in
+pairs to share their supply rails, wells and ties, and the periphery is
+stacked below the array. Its extracted netlist (capacitance only) stands in
+for the schematic column in every macro testbench, and signoff/column.toml
+holds the drawn column to DRC, LVS, a write and read-back at three corners
+and the project's own measurement of the kit's LU.b and wide-metal spacing
+rules. The macro's area is estimated at about 7,500 um2: 4,266 um2 of drawn
+columns, with the replica column, the row decoder, the output latches and the
+sequencer (1,303 um2 of standard cells in Yosys's count) not drawn yet.
+
 ## 2. Ports
 
 The macro has the following ports. Every input is registered on the rising
@@ -107,21 +120,27 @@ doc/design_review.rst.
 
 ## 4. Use
 
-Two commands do all the set-up and work from a fresh clone on a machine with
-the tools below.
+Each command below builds what it needs from a fresh clone, the Python
+packages of requirements.txt included (into build/venv, which make puts first
+on PATH). The run times are CPU times on one core of this machine.
 
-| Command | What it does |
-|---|---|
-| `make demo` | Builds every netlist and the sequencer, then writes and reads the checkerboard march at the typical corner and prints every word read back |
-| `make check` | Builds everything, runs the unit tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
+| Command | What it does | Run time |
+|---|---|---|
+| `make demo` | Builds the leaf netlists, the drawn column and the sequencer, then writes four words at the typical corner, reads each back in the next cycle (the power sequence, 8 cycles) and prints every word read back | about 3 minutes |
+| `make march` | The 64-cycle checkerboard march at the typical corner, with every word read back | about 15 minutes |
+| `make check` | Builds everything, runs the unit tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/ | see section 3 |
+| `make crossings`, `make margin-sweep`, `make grid` | The runs outside CI: each block's shortest bench at the corner crossings, the 40-seed margin sweep and the supply-temperature grid of the access time, each writing its table into doc/ | see each table |
 
-`.ci/run` installs the Python packages of requirements.txt (and make and
-rsync where they are missing) and then runs `make check`.
+`.ci/run` installs make and rsync where they are missing and then runs `make
+check`.
 
-The project needs ngspice, xschem, Yosys, Icarus Verilog and the IHP SG13G2
-kit under $PDK_ROOT, and the sign-off tool `signoff`. `signoff` judges every
-row of the specification over its corners and mismatch samples. The last line
-of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+The project needs ngspice, xschem, Magic, KLayout's Python module, Yosys,
+Icarus Verilog and the IHP SG13G2 kit under $PDK_ROOT, and the sign-off tool
+`signoff`. Of the unit tests, tests/test_sequencer_tb.py needs Icarus Verilog
+and Yosys, and tests/test_layout_rules.py the klayout module of
+requirements.txt; the others need Python alone. `signoff` judges every row of
+the specification over its corners and mismatch samples. The last line of
+`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in signoff/pending, which lists
 every row not yet met and every part of the specification not yet built.
 
@@ -135,7 +154,9 @@ The sources are laid out as follows.
 | spice/ | Hand-written levels: column, replica_column, row_decoder; forbit.spice is typed out by scripts/gen_forbit.py |
 | rtl/ | Sequencer in SystemVerilog, synthesised by scripts/synth_sequencer.tcl and written as SPICE by scripts/verilog_to_spice.py |
 | benches/ | ngspice testbenches; stim_*.inc are typed out by measure/stimulus.py, cells_*.inc by scripts/gen_forbit.py |
-| measure/ | Measurement code run after the benches (SNM, retention, read-back, access time, supply current) |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| measure/ | Measurement code run after the benches (SNM, retention, read-back, access time, supply current) and on the drawn column (LU.b, wide-metal spacing, bitline wiring) |
+| layout/ | column.tcl, the Magic script that draws the column; scripts/plot_layout.py draws doc/column_layout.png from its GDS |
+| signoff/ | Sign-off configurations (forbit.toml for the macro, column.toml for the drawn column), the locked limits and the pending list |
+| sweeps/ | Configuration of the corner crossings, run by scripts/sweeps.py outside CI |
 | tests/ | Unit tests, the sequencer testbench, test inputs (cases/) and planted faults (faults/) |
 | doc/ | Bitcell sizing, the plan review record and notes on design failures (notes/) |
