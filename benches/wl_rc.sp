@@ -93,9 +93,11 @@ meas tran cell_second find v(xcol.xcell15.q) at=79n
 let tau_ns = (t_far - t_near)*1e9
 let first_ok = (q_first gt 0.8*vsup) & (cell_first gt 0.8*vsup)
 let second_ok = (q_second lt 0.2*vsup) & (cell_second lt 0.2*vsup)
+* cell_written leaves out the tau window, for runs at other passive corners
 let tau_ok = (tau_ns ge 4.75) & (tau_ns le 5.25)
-let written = first_ok & second_ok & tau_ok
-print tau_ns first_ok second_ok written
+let cell_written = first_ok & second_ok
+let written = cell_written & tau_ok
+print tau_ns first_ok second_ok cell_written written
 .endc
 
 .end
