@@ -13,10 +13,13 @@
 #   - bitlines bl and blb: Metal2, vertical, at c -/+ BLX (symmetric pair)
 #   - word lines, pre_n, we_en, sae: Metal3, horizontal, across the column
 #   - vss and vdda/vdd: Metal1 rails across the column, joined by vertical
-#     Metal4 straps at c - 0.5 (vss) and c + 0.5 (vdda over the array, vdd
-#     over the periphery)
-#   - d: Metal4, vertical, at the centre line, from the bottom edge
-#   - out, outb: Metal2, at the bottom edge
+#     Metal4 straps, over the array vss at c and vdda at c -/+ 0.55, over
+#     the periphery vss at c - 1.5 and vdd at c + 1.5
+#   - d and d_n: Metal4, vertical, at c + 0.5 and c - 0.5, from the bottom
+#   - out, outb: Metal1, at the second inverter stage
+# Shapes next to bl have their mirror image about c next to blb wherever the
+# rules allow, and the sense amplifier's two latch nodes are wired the same
+# way, to keep the extracted wiring of each pair balanced.
 # The array sits at y >= 0: bitcell k spans y = k H .. (k+1) H, odd cells
 # mirrored, so that two cells share the vss rail with its substrate tie, or
 # the vdda rail with its N-well and well tie. The periphery sits below y = 0.
@@ -135,8 +138,8 @@ proc sdoff {w l} {
 # access (wl) | blb, the devices overlapping at their shared contacts. The
 # PMOS row at YP holds q | pull-up (qb) | vdda | pull-up (q) | qb. The two
 # cross-couplings cross in the gap between the rows on two Metal1 tracks.
-# The access gates join in a poly word line below the NMOS row, which rises
-# to the Metal3 word line at YW.
+# Each access gate turns in below the NMOS row to its own poly contact at
+# c -/+ 0.6, which rises to the Metal3 word line at YW.
 set YN 1.21
 set YP 2.34
 set YW [expr {$YN - 0.75}]
@@ -183,19 +186,20 @@ proc bitcell {k} {
         cB m1 [expr {$c + $s*0.77}] [expr {$YN - 0.08}] [expr {$c + $s*0.43}] [expr {$YN + 0.08}]
         cB m1 [expr {$c + $s*0.77}] [expr {$YP - 0.08}] [expr {$c + $s*0.56}] [expr {$YP + 0.08}]
     }
-    # word line: access gates down to a poly line, contact, vias to Metal3
+    # word line: each access gate down and in to its own poly contact, vias
+    # to Metal3
     set xa [expr {$sp*2 + $sa}]
     foreach s {-1 1} {
         cB poly [expr {$c + $s*$xa - 0.065}] [expr {$YW - 0.10}] [expr {$c + $s*$xa + 0.065}] [expr {$YN - 0.05}]
+        cB poly [expr {$c + $s*($xa + 0.065)}] [expr {$YW - 0.10}] [expr {$c + $s*0.5}] [expr {$YW + 0.10}]
+        set xw [expr {$c + $s*0.6}]
+        cC poly $xw $YW 0.30 0.30
+        cC pc   $xw $YW 0.16 0.16
+        cC m1   $xw $YW 0.45 0.21
+        cC via1 $xw $YW 0.20 0.20
+        cC m2   $xw $YW 0.26 0.56
+        cC via2 $xw $YW 0.20 0.20
     }
-    cB poly [expr {$c - $xa - 0.065}] [expr {$YW - 0.10}] [expr {$c + $xa + 0.065}] [expr {$YW + 0.10}]
-    set xw [expr {$c + 0.6}]
-    cC poly $xw $YW 0.30 0.30
-    cC pc   $xw $YW 0.16 0.16
-    cC m1   $xw $YW 0.45 0.21
-    cC via1 $xw $YW 0.20 0.20
-    cC m2   $xw $YW 0.26 0.56
-    cC via2 $xw $YW 0.20 0.20
     cB m3 0 [expr {$YW - 0.13}] $W [expr {$YW + 0.13}]
     # vss: centre contact down to the rail; vdda: centre contact up
     cB m1 [expr {$c - 0.08}] 0 [expr {$c + 0.08}] $YN
@@ -237,8 +241,8 @@ proc stack {x y} {
     C via3 $x $y 0.20 0.20
     C m4 $x $y 0.30 0.30
 }
-set XSS [expr {$c - 0.5}]
-set XDD [expr {$c + 0.5}]
+set XSS $c
+set XDD [list [expr {$c - 0.55}] [expr {$c + 0.55}]]
 
 # -----------------------------------------------------------------------------
 # Array
@@ -252,7 +256,7 @@ for {set b 0} {$b <= 16} {incr b} {
         stack $XSS $y
     } else {
         ntap $y
-        stack $XDD $y
+        foreach x $XDD { stack $x $y }
     }
 }
 set YTOP [expr {16 * $H}]
@@ -262,8 +266,10 @@ foreach s {-1 1} {
     B m2 [expr {$x - 0.105}] -10.865 [expr {$x + 0.105}] $YTOP
 }
 B m4 [expr {$XSS - 0.15}] -0.15 [expr {$XSS + 0.15}] $YTOP
-B m4 [expr {$XDD - 0.15}] [expr {$H - 0.15}] [expr {$XDD + 0.15}] [expr {$YTOP - $H + 0.15}]
-LBL vdda m4 $XDD [expr {$YTOP / 2.0}]
+foreach x $XDD {
+    B m4 [expr {$x - 0.15}] [expr {$H - 0.15}] [expr {$x + 0.15}] [expr {$YTOP - $H + 0.15}]
+}
+LBL vdda m4 [lindex $XDD 1] [expr {$YTOP / 2.0}]
 LBL vss  m4 $XSS [expr {$YTOP / 2.0}]
 
 # -----------------------------------------------------------------------------
@@ -362,9 +368,8 @@ dev p 0.3 0.13 2.565 $y
 jog 1.29 $y $BLL
 jog 2.31 $y $BLR
 B poly 0.97 -3.75 1.10 -3.2
-PCV 1.2 -3.65
-B poly 1.05 -3.75 1.35 -3.55
-B m2 1.095 -3.795 [expr {$BLR + 0.105}] -3.505
+PCV 1.15 -3.65
+B m2 1.045 -3.795 [expr {$BLR + 0.105}] -3.505
 B poly 2.50 -4.26 2.63 -3.2
 PCV 2.45 -4.16
 B m2 [expr {$BLL - 0.105}] -4.305 2.555 -4.015
@@ -380,22 +385,31 @@ pc4 1.3 -5.25
 B poly 1.99 -5.35 2.12 -4.9
 B poly 1.99 -5.4 2.45 -5.1
 pc4 2.3 -5.25
-# tail down to the we_en device
-B m1 1.72 -6.1 1.88 -4.7
+# tail down to the we_en device, two fingers: vss | we_en | tail | we_en | vss
+B m1 1.72 -6.4 1.88 -4.7
 set y -6.4
-dev n 1.2 0.13 1.545 $y
-B m1 0.35 -6.48 1.37 -6.32
-B m1 0.35 -7.7 0.51 -6.32
-B poly 1.48 -7.22 1.61 -6.9
-C poly 1.545 -7.22 0.30 0.30
-C pc   1.545 -7.22 0.16 0.16
-C m1   1.545 -7.22 0.45 0.21
-C via1 1.545 -7.22 0.20 0.20
-C m2   1.545 -7.22 0.20 0.72
-C via2 1.545 -7.22 0.20 0.20
+dev n 0.6 0.13 1.8 $y 2
+B m1 1.21 -7.7 1.37 $y
+B m1 2.23 -7.7 2.39 $y
+B poly 1.48 -7.1 1.61 -6.75
+B poly 1.99 -7.1 2.12 -6.75
+B poly 1.48 -7.1 2.12 -6.9
+C poly 1.8 -7.22 0.30 0.30
+C pc   1.8 -7.22 0.16 0.16
+C m1   1.8 -7.22 0.45 0.21
+C via1 1.8 -7.22 0.20 0.20
+C m2   1.8 -7.22 0.20 0.72
+C via2 1.8 -7.22 0.20 0.20
 B m3 0 -7.35 $W -7.09
 LBL we_en m3 $c -7.22
 vssrail -7.7
+# Stack without its Via3 under the vdd strap. It mirrors the rail's vss
+# stack beside bl, so that blb passes the same Metal2 and Metal3.
+C m1   $PDD -7.7 0.30 0.30
+C via1 $PDD -7.7 0.20 0.20
+C m2   $PDD -7.7 0.20 0.72
+C via2 $PDD -7.7 0.20 0.20
+B m3 [expr {$W - 0.6}] -7.82 $W -7.58
 
 # --- sense amplifier -----------------------------------------------------------
 # tail device, two fingers: vss | sae | tail | sae | vss
@@ -455,28 +469,39 @@ set yB -12.3
 foreach x {0.585 1.225 2.375 3.015} { dev n 2.0 0.26 $x $yB }
 B m1 0.185 [expr {$yB - 0.15}] 0.985 [expr {$yB + 0.15}]
 B m1 2.615 [expr {$yB - 0.15}] 3.415 [expr {$yB + 0.15}]
-# latch_outb on a Metal2 spine at XL, latch_out at XR
+# latch_outb on a Metal2 spine at XL, latch_out on its mirror image at XR
 set XL 0.585
-set XR 2.695
+set XR [expr {$W - $XL}]
 C m1 $XL $yB 0.21 0.29
 C via1 $XL $yB 0.20 0.20
 C m1 $XR $yB 0.21 0.29
 C via1 $XR $yB 0.20 0.20
-# gates: latch_out track at YG3, latch_outb track at YG4
+# gates: the dummies' on the upper track YG3, the pair's own on the lower
+# track YG4. latch_outb runs on Metal1 from the upper left to the lower
+# right, latch_out as its mirror image, crossing it on a Metal2 bridge.
 set YG3 -13.55
 set YG4 -13.95
-foreach {x yg} [list 1.225 $YG3 3.015 $YG3 0.585 $YG4 2.375 $YG4] {
+foreach {x yg} [list 0.585 $YG3 3.015 $YG3 1.225 $YG4 2.375 $YG4] {
     B poly [expr {$x - 0.13}] $yg [expr {$x + 0.13}] -13.3
     C poly $x $yg 0.30 0.30
     C pc   $x $yg 0.16 0.16
     C m1   $x $yg 0.26 0.16
 }
-B m1 1.095 [expr {$YG3 - 0.08}] 3.145 [expr {$YG3 + 0.08}]
-B m1 0.455 [expr {$YG4 - 0.08}] 2.505 [expr {$YG4 + 0.08}]
+B m1 0.44 [expr {$YG3 - 0.08}] 1.88 [expr {$YG3 + 0.08}]
+B m1 1.72 [expr {$YG4 - 0.08}] 1.88 [expr {$YG3 + 0.08}]
+B m1 1.72 [expr {$YG4 - 0.08}] 2.75 [expr {$YG4 + 0.08}]
+B m1 2.07 [expr {$YG3 - 0.08}] 3.16 [expr {$YG3 + 0.08}]
+B m1 0.85 [expr {$YG4 - 0.08}] 1.53 [expr {$YG4 + 0.08}]
+C m1 2.215 $YG3 0.29 0.21
+C via1 2.215 $YG3 0.20 0.20
+C m1 1.385 $YG4 0.29 0.21
+C via1 1.385 $YG4 0.20 0.20
+B m2 2.11 [expr {$YG4 - 0.105}] 2.32 [expr {$YG3 + 0.15}]
+B m2 1.235 [expr {$YG4 - 0.105}] 2.32 [expr {$YG4 + 0.105}]
+C m1 $XL $YG3 0.29 0.21
+C via1 $XL $YG3 0.20 0.20
 C m1 $XR $YG3 0.29 0.21
 C via1 $XR $YG3 0.20 0.20
-C m1 $XL $YG4 0.29 0.21
-C via1 $XL $YG4 0.20 0.20
 
 # PMOS cross-coupled pair: dummy | latch_outb (gate latch_out) vdd (gate
 # latch_outb) latch_out | dummy
@@ -491,6 +516,9 @@ C via1 $XR $yD 0.20 0.20
 C m1 $XR $yD 0.21 0.29
 C via1 1.8 $yD 0.20 0.20
 C m1 1.8 $yD 0.21 0.29
+# gates: latch_out track at YG5, latch_outb at YG6. The vdd Metal2 at the
+# centre and the gate contacts leave no room for a crossing like the one
+# above, so these two tracks are not mirror images.
 set YG5 -15.75
 set YG6 -16.15
 foreach {x yg} [list 1.48 $YG5 2.76 $YG5 0.84 $YG6 2.12 $YG6] {
@@ -499,7 +527,7 @@ foreach {x yg} [list 1.48 $YG5 2.76 $YG5 0.84 $YG6 2.12 $YG6] {
     C pc   $x $yg 0.16 0.16
     C m1   $x $yg 0.26 0.16
 }
-B m1 1.35 [expr {$YG5 - 0.08}] 2.89 [expr {$YG5 + 0.08}]
+B m1 1.35 [expr {$YG5 - 0.08}] 3.12 [expr {$YG5 + 0.08}]
 B m1 0.48 [expr {$YG6 - 0.08}] 2.25 [expr {$YG6 + 0.08}]
 C m1 $XR $YG5 0.29 0.21
 C via1 $XR $YG5 0.20 0.20
@@ -511,7 +539,7 @@ set yE -16.95
 dev p 0.5 0.13 1.545 $yE
 dev p 0.5 0.13 2.055 $yE
 B m1 0.48 [expr {$yE - 0.15}] 1.37 [expr {$yE + 0.15}]
-B m1 2.23 [expr {$yE - 0.15}] 2.80 [expr {$yE + 0.15}]
+B m1 2.23 [expr {$yE - 0.15}] 3.12 [expr {$yE + 0.15}]
 C via1 $XL $yE 0.20 0.20
 C m1 $XL $yE 0.21 0.29
 C via1 $XR $yE 0.20 0.20
@@ -521,16 +549,18 @@ B m2 1.695 [expr {$yE - 0.145}] 1.905 [expr {$yD + 0.145}]
 C via1 1.8 $yE 0.20 0.20
 C m1 1.8 $yE 0.21 0.29
 B m1 1.72 -17.95 1.88 $yE
-# sae: poly bar under the pair, contact at the left, to the second sae line
-B poly 1.0 -17.5 2.12 -17.3
+# sae: poly bar under the pair, a contact at each end, to the second sae line
+B poly 1.0 -17.5 2.6 -17.3
 B poly 1.48 -17.5 1.61 -17.1
 B poly 1.99 -17.5 2.12 -17.1
-C poly 1.15 -17.45 0.30 0.30
-C pc   1.15 -17.45 0.16 0.16
-C m1   1.15 -17.45 0.45 0.21
-C via1 1.15 -17.45 0.20 0.20
-C m2   1.15 -17.45 0.38 0.38
-C via2 1.15 -17.45 0.20 0.20
+foreach x {1.15 2.45} {
+    C poly $x -17.45 0.30 0.30
+    C pc   $x -17.45 0.16 0.16
+    C m1   $x -17.45 0.45 0.21
+    C via1 $x -17.45 0.20 0.20
+    C m2   $x -17.45 0.38 0.38
+    C via2 $x -17.45 0.20 0.20
+}
 B m3 0 -17.58 $W -17.32
 C via3 1.8 -17.45 0.20 0.20
 C m4 1.8 -17.45 0.30 0.30
@@ -544,7 +574,11 @@ B m2 1.395 -19.3 1.605 -18
 B m2 [expr {$XR - 0.105}] -18.105 [expr {$XR + 0.105}] [expr {$yB + 0.15}]
 B m2 1.995 -18.105 [expr {$XR + 0.105}] -17.895
 B m2 1.995 -19.3 2.205 -18
-vddrail -17.95
+# the rail's stack sits below it, clear of the latch_out spine
+rail -17.95
+ntap -17.95
+B m1 [expr {$PDD - 0.08}] -18.7 [expr {$PDD + 0.08}] -17.95
+pstack $PDD -18.7
 
 # --- output inverters ------------------------------------------------------------
 # first stage: latch_outb -> stage_outb (left), latch_out -> stage_out (right)
@@ -622,8 +656,10 @@ B m4 2.2 -25 2.4 -5.25
 LBL d m4 2.3 -24
 
 # --- power straps over the periphery -----------------------------------------------
-B m4 [expr {$PSS - 0.15}] -26.15 [expr {$PSS + 0.15}] 0
-B m4 [expr {$PDD - 0.15}] -23.7 [expr {$PDD + 0.15}] -0.8
+# The vdd strap runs on past its last rail to the top of the vss strap, so
+# that both bitlines pass the same Metal4.
+B m4 [expr {$PSS - 0.15}] -26.15 [expr {$PSS + 0.15}] 0.15
+B m4 [expr {$PDD - 0.15}] -23.7 [expr {$PDD + 0.15}] 0.15
 LBL vdd m4 $PDD -12.7
 
 # bitline labels
