@@ -122,13 +122,13 @@ march: all
 # three runs at a time, each in its own folder under build/sweeps
 .PHONY: crossings margin-sweep grid
 
-crossings: venv netlists sequencer
+crossings: all
 	$(PYTHON) scripts/sweeps.py crossings
 
-margin-sweep: venv netlists sequencer
+margin-sweep: all
 	$(PYTHON) scripts/sweeps.py margin
 
-grid: venv netlists sequencer
+grid: all
 	$(PYTHON) scripts/sweeps.py grid
 
 clean:
