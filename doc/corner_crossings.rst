@@ -94,7 +94,9 @@ Run                     Result
 wl_rc prints written = 1 only when tau_ns also lies within 4.75 to 5.25 ns,
 the window of the word-line RC sized for ss, -40 C and wcs. Where cell_written
 is 1, both polarities of the far-end cell were written and read back, and only
-the window was missed.
+the window was missed. The far-end write therefore holds at every crossing,
+and no circuit was changed. The window belongs to the row far_end_write at
+its own corner, where the RC is 5 ns.
 
 4. Commands
 ===========

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {sense_amp  latch-type bitline sense amplifier} -200 -300 0 0 0.4 0.4 {}
-T {M1, M2 W 1.00 L 0.26: input pair, long for low offset} -200 300 0 0 0.25 0.25 {}
-T {M3, M4 W 2.00 L 0.26: latch NMOS, large because their mismatch dominated the offset} -200 320 0 0 0.25 0.25 {}
-T {M5, M6 W 1.00 L 0.26: latch PMOS, long for matching} -200 340 0 0 0.25 0.25 {}
-T {M7, M8 W 0.50: reset outputs high within the precharge phase} -200 360 0 0 0.25 0.25 {}
+T {M1, M2 W 1.00 L 0.50: input pair, long for low offset} -200 300 0 0 0.25 0.25 {}
+T {M3, M4 W 2.00 L 0.50: latch NMOS, large because their mismatch dominated the offset} -200 320 0 0 0.25 0.25 {}
+T {M5, M6 W 1.00 L 0.50: latch PMOS, long for matching} -200 340 0 0 0.25 0.25 {}
+T {M7, M8 W 1.00 L 0.26: reset outputs high, long because their mismatch shifts the release} -200 360 0 0 0.25 0.25 {}
 T {M9 W 1.00: tail, weak enough to lengthen the input phase, 0.4 ns at ss} -200 380 0 0 0.25 0.25 {}
 T {M10 to M13 W 0.30 and 0.50: first inverters, equal load on both latch nodes} -200 400 0 0 0.25 0.25 {}
 T {M14 to M17 W 0.60 and 1.00: output inverters for the output latch and wire} -200 420 0 0 0.25 0.25 {}
@@ -21,42 +21,42 @@ C {opin.sym} -180 -150 0 0 {name=p4 lab=out}
 C {opin.sym} -180 -120 0 0 {name=p5 lab=outb}
 C {iopin.sym} -180 -90 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -180 -60 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M1 l=0.26u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M1 l=0.50u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l1 lab=drain_bl}
 C {lab_pin.sym} -20 160 0 0 {name=l2 lab=bl}
 C {lab_pin.sym} 20 190 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 160 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=M2 l=0.26u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=M2 l=0.50u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 130 0 1 {name=l5 lab=drain_blb}
 C {lab_pin.sym} 180 160 0 0 {name=l6 lab=blb}
 C {lab_pin.sym} 220 190 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 220 160 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M3 l=0.26u w=2.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M3 l=0.50u w=2.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l9 lab=latch_outb}
 C {lab_pin.sym} -20 60 0 0 {name=l10 lab=latch_out}
 C {lab_pin.sym} 20 90 0 1 {name=l11 lab=drain_bl}
 C {lab_pin.sym} 20 60 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=M4 l=0.26u w=2.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=M4 l=0.50u w=2.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 1 {name=l13 lab=latch_out}
 C {lab_pin.sym} 180 60 0 0 {name=l14 lab=latch_outb}
 C {lab_pin.sym} 220 90 0 1 {name=l15 lab=drain_blb}
 C {lab_pin.sym} 220 60 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M5 l=0.26u w=1.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M5 l=0.50u w=1.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 -60 0 0 {name=l18 lab=latch_out}
 C {lab_pin.sym} 20 -30 0 1 {name=l19 lab=latch_outb}
 C {lab_pin.sym} 20 -60 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=M6 l=0.26u w=1.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=M6 l=0.50u w=1.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -90 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 180 -60 0 0 {name=l22 lab=latch_outb}
 C {lab_pin.sym} 220 -30 0 1 {name=l23 lab=latch_out}
 C {lab_pin.sym} 220 -60 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=M7 l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=M7 l=0.26u w=1.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -90 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 580 -60 0 0 {name=l26 lab=sae}
 C {lab_pin.sym} 620 -30 0 1 {name=l27 lab=latch_outb}
 C {lab_pin.sym} 620 -60 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=M8 l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=M8 l=0.26u w=1.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -90 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 380 -60 0 0 {name=l30 lab=sae}
 C {lab_pin.sym} 420 -30 0 1 {name=l31 lab=latch_out}

@@ -1,0 +1,48 @@
+.. ============================================================================
+.. sense_offset_forty_seeds.rst  Offset sigma over budget across 40 seeds
+.. ============================================================================
+
+====================================
+Sense offset over 40 mismatch seeds
+====================================
+
+1. Failure
+==========
+
+The 40-seed margin sweep at commit 48494fa gave an offset sigma of 15.13 mV
+at tt, 15.62 mV at ff and 15.88 mV at fs, against the budget of 15 mV
+(Forbit architecture, section 5, Budgets). The own row sense_offset_sigma,
+which runs 30 seeds, still passed there, with 12.80 mV at tt and 13.43 mV at
+fs, so the 30 seeds of CI happened to miss the largest offsets.
+
+2. Cause
+========
+
+The matched devices of the latch (input pair 1.00/0.26 um, latch NMOS
+2.00/0.26 um, latch PMOS 1.00/0.26 um) and the reset PMOS (0.50/0.13 um) each
+add to the offset, as the first cut's one-group runs showed (note "Sense
+offset dominated by the latch"). No single group dominates any more, so
+lengthening one alone buys little. The table below gives the sigma over seeds
+1 to 40 at fs, 1.08 V, 125 C for four sizings, each run on a copy of the
+project (`signoff sim signoff/forbit.toml sense_offset --corner fs --samples
+40`, 2026-12-25). The seeds are the same in every run.
+
+=====================================================  ==========  ===========
+Sizing                                                 Sigma (mV)  t_sense (ns)
+=====================================================  ==========  ===========
+As drawn at 48494fa (margin sweep)                     15.88       0.29 to 0.32
+Input pair L 0.50                                      14.19       0.34 to 0.37
+Input pair, latch NMOS and PMOS L 0.50                 13.80       0.40 to 0.45
+As above, reset PMOS 1.00/0.26                         12.69       0.42 to 0.46
+Reset PMOS 1.00/0.26 alone                             14.51       0.29 to 0.32
+=====================================================  ==========  ===========
+
+3. Fix
+======
+
+The input pair, the latch NMOS and the latch PMOS were lengthened to 0.50 um
+and the reset PMOS made 1.00/0.26 um. Over seeds 1 to 40 the sigma is then
+11.82 mV at tt, 10.10 mV at ss, 12.20 mV at ff and 12.69 mV at fs. The cost
+is about 0.13 ns more resolution time and a larger common-mode kick-back on
+the bitlines (about 180 mV in place of 112 mV at fs), which comes after the
+decision and does not disturb it.
