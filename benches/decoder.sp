@@ -56,8 +56,8 @@ xcell12 vdd vdd wl vdd vss bitcell
 xcell13 vdd vdd wl vdd vss bitcell
 xcell14 vdd vdd wl vdd vss bitcell
 xcell15 vdd vdd wl vdd vss bitcell
-* word-line wiring of 16 drawn columns, 1.3 fF each as extracted
-cwire   wl  vss 21f
+* word-line wiring of 16 drawn columns, 1.5 fF each as extracted
+cwire   wl  vss 24f
 .ends row_load
 
 xload0  wl0  vdd 0 row_load

@@ -20,8 +20,9 @@ cblb blb 0 18f
 vsae sae_source 0 pwl(0 0 1n 0 1.1n {vdd})
 xbuffer_sae sae sae_source vdd 0 sg13g2_buf_2
 
-* estimated load of 15 more sense amplifier tails and the sae wire
-csae sae 0 20f
+* The macro drives sae with a buf_8 into 16 amplifiers and 120 fF of
+* extracted wire. A quarter of that load on this buf_2 gives the same edge.
+csae sae 0 50f
 
 * ----------------------------------------------------------------------------
 * Sense amplifier and its load

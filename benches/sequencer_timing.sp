@@ -77,29 +77,29 @@ xdec a_q3 a_q2 a_q1 a_q0 wl_en
 + rwl vdd 0 row_decoder
 
 * access gates of 16 bitcells a row (8.3 fF at tt) and four replica cells,
-* with the word-line wiring of 16 drawn columns (1.3 fF each as extracted)
-cgate0  wl0  0 29.3f
-cgate1  wl1  0 29.3f
-cgate2  wl2  0 29.3f
-cgate3  wl3  0 29.3f
-cgate4  wl4  0 29.3f
-cgate5  wl5  0 29.3f
-cgate6  wl6  0 29.3f
-cgate7  wl7  0 29.3f
-cgate8  wl8  0 29.3f
-cgate9  wl9  0 29.3f
-cgate10 wl10 0 29.3f
-cgate11 wl11 0 29.3f
-cgate12 wl12 0 29.3f
-cgate13 wl13 0 29.3f
-cgate14 wl14 0 29.3f
-cgate15 wl15 0 29.3f
+* with the word-line wiring of 16 drawn columns (1.5 fF each as extracted)
+cgate0  wl0  0 32.3f
+cgate1  wl1  0 32.3f
+cgate2  wl2  0 32.3f
+cgate3  wl3  0 32.3f
+cgate4  wl4  0 32.3f
+cgate5  wl5  0 32.3f
+cgate6  wl6  0 32.3f
+cgate7  wl7  0 32.3f
+cgate8  wl8  0 32.3f
+cgate9  wl9  0 32.3f
+cgate10 wl10 0 32.3f
+cgate11 wl11 0 32.3f
+cgate12 wl12 0 32.3f
+cgate13 wl13 0 32.3f
+cgate14 wl14 0 32.3f
+cgate15 wl15 0 32.3f
 cgate_replica rwl 0 2.1f
 
 * control wiring of 16 drawn columns, as extracted
 cwire_pre_n pre_n 0 17f
-cwire_we_en we_en 0 16f
-cwire_sae   sae   0 89f
+cwire_we_en we_en 0 20f
+cwire_sae   sae   0 120f
 
 * column peripheries on held bitlines
 .subckt column_load pre_n we_en d sae vdd vss

@@ -28,6 +28,7 @@ set W   3.6
 set c   [expr {$W / 2.0}]
 set H   2.95
 set BLX 1.08
+set DY  0
 
 drc off
 snap internal
@@ -40,8 +41,10 @@ box 0 0 0 0
 # -----------------------------------------------------------------------------
 proc r5 {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 
-# paint LAYER over the box x1 y1 x2 y2 (um)
+# paint LAYER over the box x1 y1 x2 y2 (um), moved down by DY
 proc B {layer x1 y1 x2 y2} {
+    set y1 [expr {$y1 + $::DY}]
+    set y2 [expr {$y2 + $::DY}]
     if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
     if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
     box [r5 $x1]um [r5 $y1]um [r5 $x2]um [r5 $y2]um
@@ -85,6 +88,7 @@ proc V3 {x y {m3w 0.29} {m3h 0.21} {m4w 0.21} {m4h 0.29}} {
 
 # a port label on LAYER at x y
 proc LBL {name layer x y} {
+    set y [expr {$y + $::DY}]
     box [r5 $x]um [r5 $y]um [r5 $x]um [r5 $y]um
     label $name c $layer
 }
@@ -94,7 +98,7 @@ proc LBL {name layer x y} {
 # contact is at x - sd, its source contact at x + sd (see sdoff).
 array set ::devdef {}
 set ::devcount 0
-proc dev {type w l x y {nf 1}} {
+proc dev {type w l x y {nf 1} {orient 0}} {
     set topc 0
     set botc 0
     set key "$type $w $l $nf"
@@ -119,7 +123,12 @@ proc dev {type w l x y {nf 1}} {
     }
     incr ::devcount
     box 0 0 0 0
-    getcell $::devdef($key) child 0 0 parent [r5 $x]um [r5 $y]um
+    set y [expr {$y + $::DY}]
+    if {$orient == 0} {
+        getcell $::devdef($key) child 0 0 parent [r5 $x]um [r5 $y]um
+    } else {
+        getcell $::devdef($key) $orient child 0 0 parent [r5 $x]um [r5 $y]um
+    }
     select clear
 }
 # distance from gate centre to a source or drain contact centre
@@ -263,7 +272,7 @@ set YTOP [expr {16 * $H}]
 # bitlines over the whole column, vss and vdda straps
 foreach s {-1 1} {
     set x [expr {$c + $s*$BLX}]
-    B m2 [expr {$x - 0.105}] -10.865 [expr {$x + 0.105}] $YTOP
+    B m2 [expr {$x - 0.105}] -10.965 [expr {$x + 0.105}] $YTOP
 }
 B m4 [expr {$XSS - 0.15}] -0.15 [expr {$XSS + 0.15}] $YTOP
 foreach x $XDD {
@@ -429,151 +438,159 @@ C via2 1.8 -8.18 0.20 0.20
 B m3 0 -8.31 $W -8.05
 C via3 1.8 -8.18 0.20 0.20
 LBL sae m3 $c -8.18
-B m1 1.72 -9.9 1.88 -8.65
+B m1 1.72 -10.38 1.88 -8.65
 
-# input pair with a dummy at each end: dummy | bl | blb | dummy
-set yA -10
-foreach x {0.84 1.48 2.12 2.76} { dev n 1.0 0.26 $x $yA }
-B m1 0.44 [expr {$yA - 0.08}] 1.24 [expr {$yA + 0.08}]
-B m1 2.36 [expr {$yA - 0.08}] 3.16 [expr {$yA + 0.08}]
-# dummies' gates to their own drains (shorted dummies)
-foreach {xg xd} {0.84 0.52 2.76 3.08} {
-    B poly [expr {$xg - 0.13}] -9.36 [expr {$xg + 0.13}] -9.5
-    C poly $xg -9.28 0.30 0.30
-    C pc   $xg -9.28 0.16 0.16
-    B m1 [expr {min($xg, $xd) - 0.13}] -9.36 [expr {max($xg, $xd) + 0.13}] -9.2
-    B m1 [expr {$xd - 0.08}] $yA [expr {$xd + 0.08}] -9.2
+# The matched devices are rotated, gates along x, and stacked one above the
+# other on each side of the centre line, with a dummy at each end of every
+# stack. At L = 0.5 a row of four gates would not fit the column's width.
+
+# offsets from the centre line
+set XS 0.8      ;# stacks
+set XG 1.52     ;# gate contacts
+set XN 1.05     ;# latch spines
+set XD 0.55     ;# drain bridges
+
+# a dummy's gate contact beside its stack, tied to the contact row yc
+proc tie {xg yg yc xs} {
+    PC $xg $yg v
+    B m1 [expr {$xg - 0.08}] $yg [expr {$xg + 0.08}] $yc
+    B m1 $xg [expr {$yc - 0.13}] $xs [expr {$yc + 0.13}]
+    C m1 $xg $yc 0.16 0.26
 }
-# inputs: gates below the row, contact, Metal2 jog to the bitlines
-foreach {xg xb} [list 1.48 $BLL 2.12 $BLR] {
-    B poly [expr {$xg - 0.13}] -10.72 [expr {$xg + 0.13}] -10.5
-    C poly $xg -10.72 0.30 0.30
-    C pc   $xg -10.72 0.16 0.16
-    C m1   $xg -10.72 0.45 0.21
-    B m2 [expr {min($xg, $xb) - 0.105}] -10.865 [expr {max($xg, $xb) + 0.105}] -10.575
+# a gate contact's stack from Metal1 to Metal3
+proc up3 {x y} {
+    V1 $x $y 0.21 0.29 0.21 0.70
+    C via2 $x $y 0.20 0.20
+    C m3 $x $y 0.29 0.21
+}
+
+# input pair, each side: tail | dummy | tail | bl or blb | drain | dummy | drain
+set yA -10.82
+foreach s {-1 1} {
+    set x  [expr {$c + $s*$XS}]
+    set xg [expr {$c + $s*$XG}]
+    set xe [expr {$c + $s*($XS + 0.40)}]
+    foreach y [list [expr {$yA + 0.88}] $yA [expr {$yA - 0.88}]] { dev n 1.0 0.5 $x $y 1 90 }
+    tie $xg [expr {$yA + 0.88}] [expr {$yA + 1.32}] $xe
+    tie $xg [expr {$yA - 0.88}] [expr {$yA - 1.32}] $xe
+    # drain down the inner side to the NMOS pair
+    B m1 [expr {$c + $s*0.38}] [expr {$yA - 0.31}] [expr {$c + $s*0.22}] -13.81
+}
+foreach y [list [expr {$yA + 1.32}] [expr {$yA + 0.44}]] {
+    B m1 [expr {$c - 0.40}] [expr {$y - 0.13}] [expr {$c + 0.40}] [expr {$y + 0.13}]
+}
+# inputs: gate contacts outside the stacks, Metal2 jogs to the bitlines
+foreach {xg xb} [list [expr {$c - $XG}] $BLL [expr {$c + $XG}] $BLR] {
+    C poly $xg $yA 0.30 0.30
+    C pc   $xg $yA 0.16 0.16
+    C m1   $xg $yA 0.21 0.45
+    B m2 [expr {min($xg, $xb) - 0.105}] [expr {$yA - 0.145}] [expr {max($xg, $xb) + 0.105}] [expr {$yA + 0.145}]
 }
 # the inputs' Via1s from the jogs down to the gate contacts
-C via1 1.48 -10.72 0.20 0.20
-C via1 2.12 -10.72 0.20 0.20
-# drains of the input pair to the NMOS cross-coupled pair
-B m1 0.44 -11.1 0.60 $yA
-B m1 0.44 -11.18 1.625 -11.02
-B m1 1.465 -11.4 1.625 -11.02
-B m1 3.00 -11.1 3.16 $yA
-B m1 1.975 -11.18 3.16 -11.02
-B m1 1.975 -11.4 2.135 -11.02
+C via1 0.28 -10.82 0.20 0.20
+C via1 3.32 -10.82 0.20 0.20
 
-# NMOS cross-coupled pair: dummy | latch_outb (gate latch_out) drain_bl |
-# drain_blb (gate latch_outb) latch_out | dummy
-set yB -12.3
-foreach x {0.585 1.225 2.375 3.015} { dev n 2.0 0.26 $x $yB }
-B m1 0.185 [expr {$yB - 0.15}] 0.985 [expr {$yB + 0.15}]
-B m1 2.615 [expr {$yB - 0.15}] 3.415 [expr {$yB + 0.15}]
-# latch_outb on a Metal2 spine at XL, latch_out on its mirror image at XR
-set XL 0.585
-set XR [expr {$W - $XL}]
-C m1 $XL $yB 0.21 0.29
-C via1 $XL $yB 0.20 0.20
-C m1 $XR $yB 0.21 0.29
-C via1 $XR $yB 0.20 0.20
-# gates: the dummies' on the upper track YG3, the pair's own on the lower
-# track YG4. latch_outb runs on Metal1 from the upper left to the lower
-# right, latch_out as its mirror image, crossing it on a Metal2 bridge.
-set YG3 -13.55
-set YG4 -13.95
-foreach {x yg} [list 0.585 $YG3 3.015 $YG3 1.225 $YG4 2.375 $YG4] {
-    B poly [expr {$x - 0.13}] $yg [expr {$x + 0.13}] -13.3
-    C poly $x $yg 0.30 0.30
-    C pc   $x $yg 0.16 0.16
-    C m1   $x $yg 0.26 0.16
+# NMOS cross-coupled pair, two fingers a side. The left side holds, from the
+# top, drain_bl | dummy | drain_bl | latch_out | latch_outb | latch_out |
+# drain_bl | dummy | drain_bl. The right side mirrors it with the nets swapped.
+set yB -14.56
+foreach s {-1 1} {
+    set x  [expr {$c + $s*$XS}]
+    set xg [expr {$c + $s*$XG}]
+    set xe [expr {$c + $s*($XS + 0.40)}]
+    set xn [expr {$c + $s*$XN}]
+    set xd [expr {$c + $s*$XD}]
+    dev n 1.0 0.5 $x [expr {$yB + 1.32}] 1 90
+    dev n 1.0 0.5 $x $yB 2 90
+    dev n 1.0 0.5 $x [expr {$yB - 1.32}] 1 90
+    tie $xg [expr {$yB + 1.32}] [expr {$yB + 1.76}] $xe
+    tie $xg [expr {$yB - 1.32}] [expr {$yB - 1.76}] $xe
+    # latch node to its spine
+    C via1 $xn $yB 0.20 0.20
+    # drain_bl: Metal2 bridge over the latch node, inner strap below it
+    foreach y [list [expr {$yB + 0.88}] [expr {$yB - 0.88}]] {
+        C via1 $xd $y 0.20 0.20
+        C m2   $xd $y 0.21 0.29
+    }
+    B m2 [expr {$xd - 0.105}] [expr {$yB - 0.88}] [expr {$xd + 0.105}] [expr {$yB + 0.88}]
+    B m1 [expr {$c + $s*0.38}] [expr {$yB - 0.75}] [expr {$c + $s*0.22}] [expr {$yB - 1.89}]
+    # Both gates go to the opposite spine on Metal3. The two crossings sit
+    # 0.44 apart in y, so they are mirror images in x only.
+    PC $xg [expr {$yB + 0.44}] v
+    PC $xg [expr {$yB - 0.44}] v
+    B m1 [expr {$xg - 0.08}] [expr {$yB - 0.44}] [expr {$xg + 0.08}] [expr {$yB + 0.44}]
+    set yx [expr {$yB - $s*0.22}]
+    up3 $xg $yx
+    C via2 [expr {$c - $s*$XN}] $yx 0.20 0.20
+    B m3 [expr {$xg + $s*0.145}] [expr {$yx - 0.105}] [expr {$c - $s*($XN + 0.145)}] [expr {$yx + 0.105}]
 }
-B m1 0.44 [expr {$YG3 - 0.08}] 1.88 [expr {$YG3 + 0.08}]
-B m1 1.72 [expr {$YG4 - 0.08}] 1.88 [expr {$YG3 + 0.08}]
-B m1 1.72 [expr {$YG4 - 0.08}] 2.75 [expr {$YG4 + 0.08}]
-B m1 2.07 [expr {$YG3 - 0.08}] 3.16 [expr {$YG3 + 0.08}]
-B m1 0.85 [expr {$YG4 - 0.08}] 1.53 [expr {$YG4 + 0.08}]
-C m1 2.215 $YG3 0.29 0.21
-C via1 2.215 $YG3 0.20 0.20
-C m1 1.385 $YG4 0.29 0.21
-C via1 1.385 $YG4 0.20 0.20
-B m2 2.11 [expr {$YG4 - 0.105}] 2.32 [expr {$YG3 + 0.15}]
-B m2 1.235 [expr {$YG4 - 0.105}] 2.32 [expr {$YG4 + 0.105}]
-C m1 $XL $YG3 0.29 0.21
-C via1 $XL $YG3 0.20 0.20
-C m1 $XR $YG3 0.29 0.21
-C via1 $XR $YG3 0.20 0.20
 
-# PMOS cross-coupled pair: dummy | latch_outb (gate latch_out) vdd (gate
-# latch_outb) latch_out | dummy
-B nwell 0 -18.97 $W -13.95
-set yD -15
-foreach x {0.84 1.48 2.12 2.76} { dev p 1.0 0.26 $x $yD }
-B m1 0.44 [expr {$yD - 0.15}] 1.24 [expr {$yD + 0.15}]
-B m1 2.36 [expr {$yD - 0.15}] 3.16 [expr {$yD + 0.15}]
-C via1 $XL $yD 0.20 0.20
-C m1 $XL $yD 0.21 0.29
-C via1 $XR $yD 0.20 0.20
-C m1 $XR $yD 0.21 0.29
-C via1 1.8 $yD 0.20 0.20
-C m1 1.8 $yD 0.21 0.29
-# gates: latch_out track at YG5, latch_outb at YG6. The vdd Metal2 at the
-# centre and the gate contacts leave no room for a crossing like the one
-# above, so these two tracks are not mirror images.
-set YG5 -15.75
-set YG6 -16.15
-foreach {x yg} [list 1.48 $YG5 2.76 $YG5 0.84 $YG6 2.12 $YG6] {
-    B poly [expr {$x - 0.13}] $yg [expr {$x + 0.13}] -15.5
-    C poly $x $yg 0.30 0.30
-    C pc   $x $yg 0.16 0.16
-    C m1   $x $yg 0.26 0.16
+# PMOS cross-coupled pair. The left side holds, from the top, latch_outb |
+# dummy | latch_outb | latch_out | vdd | dummy | vdd, and the right side
+# mirrors it.
+B nwell 0 -23.37 $W -16.85
+set yD -18.72
+foreach s {-1 1} {
+    set x  [expr {$c + $s*$XS}]
+    set xg [expr {$c + $s*$XG}]
+    set xe [expr {$c + $s*($XS + 0.40)}]
+    set xn [expr {$c + $s*$XN}]
+    foreach y [list [expr {$yD + 0.88}] $yD [expr {$yD - 0.88}]] { dev p 1.0 0.5 $x $y 1 90 }
+    tie $xg [expr {$yD + 0.88}] [expr {$yD + 1.32}] $xe
+    tie $xg [expr {$yD - 0.88}] [expr {$yD - 1.32}] $xe
+    foreach y [list [expr {$yD + 1.32}] [expr {$yD + 0.44}]] {
+        C via1 $xn $y 0.20 0.20
+    }
+    B m1 [expr {$c + $s*0.38}] [expr {$yD - 0.31}] [expr {$c + $s*0.22}] [expr {$yD - 1.45}]
+    PC $xg $yD v
+    set yx [expr {$yD - $s*0.22}]
+    B m1 [expr {$xg - 0.08}] $yD [expr {$xg + 0.08}] $yx
+    up3 $xg $yx
+    C via2 [expr {$c - $s*$XN}] $yx 0.20 0.20
+    B m3 [expr {$xg + $s*0.145}] [expr {$yx - 0.105}] [expr {$c - $s*($XN + 0.145)}] [expr {$yx + 0.105}]
 }
-B m1 1.35 [expr {$YG5 - 0.08}] 3.12 [expr {$YG5 + 0.08}]
-B m1 0.48 [expr {$YG6 - 0.08}] 2.25 [expr {$YG6 + 0.08}]
-C m1 $XR $YG5 0.29 0.21
-C via1 $XR $YG5 0.20 0.20
-C m1 $XL $YG6 0.29 0.21
-C via1 $XL $YG6 0.20 0.20
+# vdd of both sides joined on the bottom contact row
+B m1 [expr {$c - 0.40}] [expr {$yD - 1.45}] [expr {$c + 0.40}] [expr {$yD - 1.19}]
 
 # reset devices: latch_outb | sae | vdd | sae | latch_out
-set yE -16.95
-dev p 0.5 0.13 1.545 $yE
-dev p 0.5 0.13 2.055 $yE
-B m1 0.48 [expr {$yE - 0.15}] 1.37 [expr {$yE + 0.15}]
-B m1 2.23 [expr {$yE - 0.15}] 3.12 [expr {$yE + 0.15}]
-C via1 $XL $yE 0.20 0.20
-C m1 $XL $yE 0.21 0.29
-C via1 $XR $yE 0.20 0.20
-C m1 $XR $yE 0.21 0.29
-# vdd of the PMOS pair down on Metal2 to the reset devices' vdd
-B m2 1.695 [expr {$yE - 0.145}] 1.905 [expr {$yD + 0.145}]
-C via1 1.8 $yE 0.20 0.20
-C m1 1.8 $yE 0.21 0.29
-B m1 1.72 -17.95 1.88 $yE
-# sae: poly bar under the pair, a contact at each end, to the second sae line
-B poly 1.0 -17.5 2.6 -17.3
-B poly 1.48 -17.5 1.61 -17.1
-B poly 1.99 -17.5 2.12 -17.1
-foreach x {1.15 2.45} {
-    C poly $x -17.45 0.30 0.30
-    C pc   $x -17.45 0.16 0.16
-    C m1   $x -17.45 0.45 0.21
-    C via1 $x -17.45 0.20 0.20
-    C m2   $x -17.45 0.38 0.38
-    C via2 $x -17.45 0.20 0.20
+set yE -21.0
+dev p 1.0 0.26 1.48 $yE
+dev p 1.0 0.26 2.12 $yE
+foreach {xn xs} [list [expr {$c - $XN}] 1.16 [expr {$c + $XN}] 2.44] {
+    C m1   $xn $yE 0.21 0.29
+    C via1 $xn $yE 0.20 0.20
+    B m1 $xn [expr {$yE - 0.145}] $xs [expr {$yE + 0.145}]
 }
-B m3 0 -17.58 $W -17.32
-C via3 1.8 -17.45 0.20 0.20
-C m4 1.8 -17.45 0.30 0.30
-B m4 1.7 -17.45 1.9 -8.18
+# vdd from the PMOS pair through the reset devices to the rail
+B m1 1.72 -22.35 1.88 [expr {$yD - 1.32}]
+# sae: poly bar under the pair, a contact at each end, to the second sae line
+B poly 1.15 -21.98 2.45 -21.72
+B poly 1.35 -21.98 1.61 -21.6
+B poly 1.99 -21.98 2.25 -21.6
+foreach x {1.3 2.3} {
+    C poly $x -21.85 0.30 0.30
+    C pc   $x -21.85 0.16 0.16
+    C m1   $x -21.85 0.45 0.21
+    C via1 $x -21.85 0.20 0.20
+    C m2   $x -21.85 0.38 0.38
+    C via2 $x -21.85 0.20 0.20
+}
+B m3 0 -21.98 $W -21.72
+C via3 1.8 -21.85 0.20 0.20
+C m4 1.8 -21.85 0.30 0.30
+B m4 1.7 -21.85 1.9 -8.18
 C m4 1.8 -8.18 0.30 0.30
 # spines: latch_outb and latch_out from the NMOS pair down, then to the
 # first inverter stage
-B m2 [expr {$XL - 0.105}] -18.105 [expr {$XL + 0.105}] [expr {$yB + 0.15}]
-B m2 [expr {$XL - 0.105}] -18.105 1.605 -17.895
-B m2 1.395 -19.3 1.605 -18
-B m2 [expr {$XR - 0.105}] -18.105 [expr {$XR + 0.105}] [expr {$yB + 0.15}]
-B m2 1.995 -18.105 [expr {$XR + 0.105}] -17.895
-B m2 1.995 -19.3 2.205 -18
+foreach {s xi} {-1 1.5 1 2.1} {
+    set xn [expr {$c + $s*$XN}]
+    B m2 [expr {$xn - 0.105}] -22.505 [expr {$xn + 0.105}] [expr {$yB + 0.365}]
+    B m2 $xn -22.505 [expr {$xi - $s*0.105}] -22.295
+    B m2 [expr {$xi - 0.105}] -23.7 [expr {$xi + 0.105}] -22.4
+}
+
+# The rest of the periphery keeps its drawn coordinates, moved down by DY.
+set ::DY -4.4
 # the rail's stack sits below it, clear of the latch_out spine
 rail -17.95
 ntap -17.95
@@ -651,15 +668,16 @@ B m1 1.3 -25.105 1.625 -24.895
 B m1 1.975 -23.7 2.135 $yp
 B m1 1.975 -26.15 2.135 $yn
 vssrail -26.15
-B m4 1.2 -25 1.4 -5.25
-B m4 2.2 -25 2.4 -5.25
 LBL d m4 2.3 -24
+set ::DY 0
+B m4 1.2 -29.4 1.4 -5.25
+B m4 2.2 -29.4 2.4 -5.25
 
 # --- power straps over the periphery -----------------------------------------------
 # The vdd strap runs on past its last rail to the top of the vss strap, so
 # that both bitlines pass the same Metal4.
-B m4 [expr {$PSS - 0.15}] -26.15 [expr {$PSS + 0.15}] 0.15
-B m4 [expr {$PDD - 0.15}] -23.7 [expr {$PDD + 0.15}] 0.15
+B m4 [expr {$PSS - 0.15}] -30.55 [expr {$PSS + 0.15}] 0.15
+B m4 [expr {$PDD - 0.15}] -28.1 [expr {$PDD + 0.15}] 0.15
 LBL vdd m4 $PDD -12.7
 
 # bitline labels

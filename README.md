@@ -48,14 +48,14 @@ doc/bitcell_sizing.rst.
 
 One column (16 bitcells, the precharge and equalizer, the write driver and the
 sense amplifier) is drawn by layout/column.tcl in Magic from the kit's own
-device generators, at a pitch of 3.6 um and a height of 74.07 um, so that 16
+device generators, at a pitch of 3.6 um and a height of 78.47 um, so that 16
 copies abut into the core (doc/column_layout.png). Bitcells are mirrored in
 pairs to share their supply rails, wells and ties, and the periphery is
 stacked below the array. Its extracted netlist (capacitance only) stands in
 for the schematic column in every macro testbench, and signoff/column.toml
 holds the drawn column to DRC, LVS, a write and read-back at three corners
 and the project's own measurement of the kit's LU.b and wide-metal spacing
-rules. The macro's area is estimated at about 7,500 um2: 4,266 um2 of drawn
+rules. The macro's area is estimated at about 7,750 um2: 4,520 um2 of drawn
 columns, with the replica column, the row decoder, the output latches and the
 sequencer (1,303 um2 of standard cells in Yosys's count) not drawn yet.
 
