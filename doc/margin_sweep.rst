@@ -8,11 +8,9 @@ Margin sweep
 
 The bitcell, sense amplifier and read-current benches were run over 40 fixed
 mismatch seeds (signoff's samples 1 to 40, seeds 1 to 40) at the worst corner
-of each quantity. The runs were made by ``make margin-sweep`` and finished the
-nominal runs at commit ed6fc74 on 2026-12-25 19:33 UTC (working tree with
-uncommitted changes in signoff/pending) and the seeds at commit 48494fa on
-2026-12-25 19:38 UTC, and took 916 s of CPU time in all. Figures are from the
-schematic.
+of each quantity. The runs were made by ``make margin-sweep`` at commit
+762405a, from 2026-12-25 20:11 UTC to 2026-12-25 20:17 UTC, and took 957 s of
+CPU time in all. Figures are from the schematic.
 
 1. Worst corners
 ================
@@ -26,16 +24,16 @@ nominal offset of the sense amplifier is zero within its 0.1 mV search step at
 every corner and cannot rank them, so the offset was swept at all five. The
 nominal figures are given in the table below.
 
-=================  =======  =======  =======  =======  =======  ========
-Quantity           tt       ss       ff       sf       fs       Swept
-=================  =======  =======  =======  =======  =======  ========
-Read SNM           193.3    222.8    165.6    218.9    168.7    ff
-Hold SNM           476.2    486.3    505.7    469.3    387.2    fs
-Write margin       446.3    407      483.2    399.7    491.3    sf
-Sense offset       0.04883  0.04883  0.04883  0.04883  0.04883  all five
-Retention voltage  79.81    79.05    89.13    109.6    109.9    fs
-Cell read current  60.03    32.78    100.3    37.56    45.05    ss
-=================  =======  =======  =======  =======  =======  ========
+=================  ========  ========  =======  ========  =======  ========
+Quantity           tt        ss        ff       sf        fs       Swept
+=================  ========  ========  =======  ========  =======  ========
+Read SNM           193.3     222.8     165.6    218.9     168.7    ff
+Hold SNM           476.2     486.3     505.7    469.3     387.2    fs
+Write margin       446.3     407       483.2    399.7     491.3    sf
+Sense offset       -0.04883  -0.04883  0.04883  -0.04883  -0.6348  all five
+Retention voltage  79.81     79.05     89.13    109.6     109.9    fs
+Cell read current  60.03     32.78     100.3    37.56     45.05    ss
+=================  ========  ========  =======  ========  =======  ========
 
 2. Results
 ==========
@@ -47,20 +45,20 @@ row's limit and to its budget (Forbit architecture, section 5, Budgets). Cell
 read current is also held to the budget of 12% for sigma over mean. Hold SNM
 has no bound.
 
-=================  =================  =====  =====  ======  =====  =========  =========  ==============  =====  ======  ======  ======================================
+=================  =================  =====  =====  ======  =====  =========  =========  ==============  =====  ======  ======  ======================
 Quantity           Corner             Mean   Sigma  Min     Max    Mean - 3s  Mean + 3s  Judged          Value  Limit   Budget  Result
-=================  =================  =====  =====  ======  =====  =========  =========  ==============  =====  ======  ======  ======================================
+=================  =================  =====  =====  ======  =====  =========  =========  ==============  =====  ======  ======  ======================
 Read SNM           ff, 1.08 V, 125 C  154.7  9.99   123.3   170.2  124.8      184.7      mean - 3 sigma  124.8  >= 50   >= 80   pass
 Hold SNM           fs, 1.08 V, 125 C  378.7  7.99   361.7   392.9  354.7      402.7      mean - 3 sigma  354.7  none    none    no bound
 Write margin       sf, 1.32 V, -40 C  401    18.4   361.3   441.6  345.8      456.2      every sample    361.3  >= 200  >= 300  pass
-Sense offset       tt, 1.2 V, 27 C    3.257  15.1   -32.96  29.54  -42.12     48.64      sigma           15.13  <= 15   <= 15   FAIL: limit missed, signoff sim exit 1
-Sense offset       ss, 1.08 V, -40 C  2.263  13.7   -31.2   27.69  -38.95     43.47      sigma           13.74  <= 15   <= 15   pass
-Sense offset       ff, 1.32 V, -40 C  3.613  15.6   -33.64  30.52  -43.23     50.46      sigma           15.62  <= 15   <= 15   FAIL: limit missed, signoff sim exit 1
-Sense offset       sf, 1.08 V, -40 C  2.502  14     -31.59  28.17  -39.44     44.45      sigma           13.98  <= 15   <= 15   pass
-Sense offset       fs, 1.08 V, 125 C  3.569  15.9   -33.54  29.83  -44.06     51.2       sigma           15.88  <= 15   <= 15   FAIL: limit missed, signoff sim exit 1
+Sense offset       tt, 1.2 V, 27 C    3.03   11.5   -23     22.61  -31.46     37.51      sigma           11.49  <= 15   <= 15   pass
+Sense offset       ss, 1.08 V, -40 C  1.936  9.97   -21.63  19.58  -27.98     31.85      sigma           9.971  <= 15   <= 15   pass
+Sense offset       ff, 1.32 V, -40 C  3.284  11.9   -23.19  23.68  -32.29     38.86      sigma           11.86  <= 15   <= 15   pass
+Sense offset       sf, 1.08 V, -40 C  2.224  10.2   -21.92  20.17  -28.26     32.71      sigma           10.16  <= 15   <= 15   pass
+Sense offset       fs, 1.08 V, 125 C  3.186  12.1   -23.19  22.02  -33.2      39.57      sigma           12.13  <= 15   <= 15   pass
 Retention voltage  fs, 1.08 V, 125 C  133.6  16.5   101.8   169.8  84.08      183.1      mean + 3 sigma  183.1  <= 600  <= 450  pass
 Cell read current  ss, 1.08 V, -40 C  32.58  2.3    27.29   36.47  25.68      39.49      every sample    27.29  >= 15   >= 15   pass (sigma/mean 7.1%)
-=================  =================  =====  =====  ======  =====  =========  =========  ==============  =====  ======  ======  ======================================
+=================  =================  =====  =====  ======  =====  =========  =========  ==============  =====  ======  ======  ======================
 
 3. Failing samples
 ==================
@@ -90,10 +88,10 @@ Run                          CPU, s  Command
 ``hold_snm_fs_nominal``      1       ``signoff sim signoff/forbit.toml hold_snm --corner fs --at vdd=1.08 --at temp=125 --samples 0 -j 1 --out build/sweeps/margin/hold_snm_fs_nominal``
 ``write_margin_tt_nominal``  1       ``signoff sim signoff/forbit.toml write_margin --corner tt --at vdd=1.32 --at temp=-40 --samples 0 -j 1 --out build/sweeps/margin/write_margin_tt_nominal``
 ``write_margin_ss_nominal``  1       ``signoff sim signoff/forbit.toml write_margin --corner ss --at vdd=1.32 --at temp=-40 --samples 0 -j 1 --out build/sweeps/margin/write_margin_ss_nominal``
-``write_margin_ff_nominal``  2       ``signoff sim signoff/forbit.toml write_margin --corner ff --at vdd=1.32 --at temp=-40 --samples 0 -j 1 --out build/sweeps/margin/write_margin_ff_nominal``
+``write_margin_ff_nominal``  1       ``signoff sim signoff/forbit.toml write_margin --corner ff --at vdd=1.32 --at temp=-40 --samples 0 -j 1 --out build/sweeps/margin/write_margin_ff_nominal``
 ``write_margin_sf_nominal``  1       ``signoff sim signoff/forbit.toml write_margin --corner sf --at vdd=1.32 --at temp=-40 --samples 0 -j 1 --out build/sweeps/margin/write_margin_sf_nominal``
 ``write_margin_fs_nominal``  1       ``signoff sim signoff/forbit.toml write_margin --corner fs --at vdd=1.32 --at temp=-40 --samples 0 -j 1 --out build/sweeps/margin/write_margin_fs_nominal``
-``sense_offset_tt_nominal``  5       ``signoff sim signoff/forbit.toml sense_offset --corner tt --at vdd=1.2 --at temp=27 --samples 0 -j 1 --out build/sweeps/margin/sense_offset_tt_nominal``
+``sense_offset_tt_nominal``  4       ``signoff sim signoff/forbit.toml sense_offset --corner tt --at vdd=1.2 --at temp=27 --samples 0 -j 1 --out build/sweeps/margin/sense_offset_tt_nominal``
 ``sense_offset_ss_nominal``  4       ``signoff sim signoff/forbit.toml sense_offset --corner ss --at vdd=1.08 --at temp=-40 --samples 0 -j 1 --out build/sweeps/margin/sense_offset_ss_nominal``
 ``sense_offset_ff_nominal``  4       ``signoff sim signoff/forbit.toml sense_offset --corner ff --at vdd=1.32 --at temp=-40 --samples 0 -j 1 --out build/sweeps/margin/sense_offset_ff_nominal``
 ``sense_offset_sf_nominal``  4       ``signoff sim signoff/forbit.toml sense_offset --corner sf --at vdd=1.08 --at temp=-40 --samples 0 -j 1 --out build/sweeps/margin/sense_offset_sf_nominal``
@@ -108,14 +106,14 @@ Run                          CPU, s  Command
 ``cell_current_ff_nominal``  1       ``signoff sim signoff/forbit.toml cell_current --corner ff --at vdd=1.32 --at temp=-40 --samples 0 -j 1 --out build/sweeps/margin/cell_current_ff_nominal``
 ``cell_current_sf_nominal``  1       ``signoff sim signoff/forbit.toml cell_current --corner sf --at vdd=1.08 --at temp=-40 --samples 0 -j 1 --out build/sweeps/margin/cell_current_sf_nominal``
 ``cell_current_fs_nominal``  1       ``signoff sim signoff/forbit.toml cell_current --corner fs --at vdd=1.08 --at temp=125 --samples 0 -j 1 --out build/sweeps/margin/cell_current_fs_nominal``
-``read_snm_ff_seeds``        16      ``signoff sim signoff/forbit.toml read_snm --corner ff --at vdd=1.08 --at temp=125 --samples 40 -j 1 --out build/sweeps/margin/read_snm_ff_seeds``
-``hold_snm_fs_seeds``        16      ``signoff sim signoff/forbit.toml hold_snm --corner fs --at vdd=1.08 --at temp=125 --samples 40 -j 1 --out build/sweeps/margin/hold_snm_fs_seeds``
-``write_margin_sf_seeds``    15      ``signoff sim signoff/forbit.toml write_margin --corner sf --at vdd=1.32 --at temp=-40 --samples 40 -j 1 --out build/sweeps/margin/write_margin_sf_seeds``
-``sense_offset_tt_seeds``    123     ``signoff sim signoff/forbit.toml sense_offset --corner tt --at vdd=1.2 --at temp=27 --samples 40 -j 1 --out build/sweeps/margin/sense_offset_tt_seeds``
-``sense_offset_ss_seeds``    125     ``signoff sim signoff/forbit.toml sense_offset --corner ss --at vdd=1.08 --at temp=-40 --samples 40 -j 1 --out build/sweeps/margin/sense_offset_ss_seeds``
-``sense_offset_ff_seeds``    121     ``signoff sim signoff/forbit.toml sense_offset --corner ff --at vdd=1.32 --at temp=-40 --samples 40 -j 1 --out build/sweeps/margin/sense_offset_ff_seeds``
-``sense_offset_sf_seeds``    128     ``signoff sim signoff/forbit.toml sense_offset --corner sf --at vdd=1.08 --at temp=-40 --samples 40 -j 1 --out build/sweeps/margin/sense_offset_sf_seeds``
-``sense_offset_fs_seeds``    127     ``signoff sim signoff/forbit.toml sense_offset --corner fs --at vdd=1.08 --at temp=125 --samples 40 -j 1 --out build/sweeps/margin/sense_offset_fs_seeds``
-``drv_fs_seeds``             160     ``signoff sim signoff/forbit.toml drv --corner fs --at vdd=1.08 --at temp=125 --samples 40 -j 1 --out build/sweeps/margin/drv_fs_seeds``
-``cell_current_ss_seeds``    11      ``signoff sim signoff/forbit.toml cell_current --corner ss --at vdd=1.08 --at temp=-40 --samples 40 -j 1 --out build/sweeps/margin/cell_current_ss_seeds``
+``read_snm_ff_seeds``        17      ``signoff sim signoff/forbit.toml read_snm --corner ff --at vdd=1.08 --at temp=125 --samples 40 -j 1 --out build/sweeps/margin/read_snm_ff_seeds``
+``hold_snm_fs_seeds``        17      ``signoff sim signoff/forbit.toml hold_snm --corner fs --at vdd=1.08 --at temp=125 --samples 40 -j 1 --out build/sweeps/margin/hold_snm_fs_seeds``
+``write_margin_sf_seeds``    16      ``signoff sim signoff/forbit.toml write_margin --corner sf --at vdd=1.32 --at temp=-40 --samples 40 -j 1 --out build/sweeps/margin/write_margin_sf_seeds``
+``sense_offset_tt_seeds``    136     ``signoff sim signoff/forbit.toml sense_offset --corner tt --at vdd=1.2 --at temp=27 --samples 40 -j 1 --out build/sweeps/margin/sense_offset_tt_seeds``
+``sense_offset_ss_seeds``    137     ``signoff sim signoff/forbit.toml sense_offset --corner ss --at vdd=1.08 --at temp=-40 --samples 40 -j 1 --out build/sweeps/margin/sense_offset_ss_seeds``
+``sense_offset_ff_seeds``    132     ``signoff sim signoff/forbit.toml sense_offset --corner ff --at vdd=1.32 --at temp=-40 --samples 40 -j 1 --out build/sweeps/margin/sense_offset_ff_seeds``
+``sense_offset_sf_seeds``    134     ``signoff sim signoff/forbit.toml sense_offset --corner sf --at vdd=1.08 --at temp=-40 --samples 40 -j 1 --out build/sweeps/margin/sense_offset_sf_seeds``
+``sense_offset_fs_seeds``    131     ``signoff sim signoff/forbit.toml sense_offset --corner fs --at vdd=1.08 --at temp=125 --samples 40 -j 1 --out build/sweeps/margin/sense_offset_fs_seeds``
+``drv_fs_seeds``             158     ``signoff sim signoff/forbit.toml drv --corner fs --at vdd=1.08 --at temp=125 --samples 40 -j 1 --out build/sweeps/margin/drv_fs_seeds``
+``cell_current_ss_seeds``    10      ``signoff sim signoff/forbit.toml cell_current --corner ss --at vdd=1.08 --at temp=-40 --samples 40 -j 1 --out build/sweeps/margin/cell_current_ss_seeds``
 ===========================  ======  ===========================================================================================================================================================

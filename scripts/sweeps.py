@@ -431,6 +431,12 @@ the window of the word-line RC sized for ss, -40 C and wcs. Where cell_written
 is 1, both polarities of the far-end cell were written and read back, and only
 the window was missed.
 """
+            if all("both writes read back" in row[4] for row in failing):
+                text += """
+Every failed run is such a case, so the far-end write holds at every crossing
+and no circuit was changed. The window belongs to the row far_end_write at its
+own corner, where the RC is 5 ns.
+"""
     else:
         text += "\nEvery run passed.\n"
     text += section(4, "Commands")
