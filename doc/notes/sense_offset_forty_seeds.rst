@@ -46,8 +46,9 @@ match. The offset testbench's sae load was then raised from 20 to 50 fF, so
 that its buf_2 gives the edge that the macro's buf_8 gives into 16 amplifiers
 and the 120 fF of extracted sae wire. The margin sweep at commit 762405a gave
 11.49 mV at tt, 9.97 mV at ss, 11.86 mV at ff, 10.16 mV at sf and 12.13 mV at
-fs over seeds 1 to 40. The cost is about 0.15 ns more resolution time (the
-access time at ss, 1.08 V went from 3.01 to 3.30 ns at 125 C and from 2.94 to
-3.14 ns at -40 C, `signoff sim signoff/forbit.toml access --corner ss`) and a
+fs over seeds 1 to 40. The cost is about 0.15 ns more resolution time and a
 larger common-mode kick-back on the bitlines (about 180 mV in place of 112 mV
-at fs), which comes after the decision and does not disturb it.
+at fs), which comes after the decision and does not disturb it. The access
+time at ss, 1.08 V is 3.30 ns at 125 C and 3.14 ns at -40 C (`signoff sim
+signoff/forbit.toml access --corner ss`, commit 762405a), against 3.01 and
+2.94 ns before this change and the mirrored redraw of the column.
