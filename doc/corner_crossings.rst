@@ -8,10 +8,11 @@ Corner crossings
 
 Every block's shortest bench was run once at the crossings of the
 specification's ranges that the five sign-off corners leave out. The runs were
-made by ``make crossings`` at commit 48494fa, from 2026-12-25 19:39 UTC to
-2026-12-25 19:48 UTC, with build/venv/bin first on PATH, and took 1285 s of
-CPU time in all. Figures are from the schematic, with the column simulated as
-extracted by Magic (capacitance only) where the table says so.
+made by ``make crossings`` from commit 762405a on 2026-12-25 20:13 UTC to
+commit 17607b0 on 2026-12-25 20:22 UTC, with build/venv/bin first on PATH, and
+took 1347 s of CPU time in all. Figures are from the schematic, with the
+column simulated as extracted by Magic (capacitance only) where the table says
+so.
 
 1. Crossings
 ============
@@ -58,22 +59,22 @@ drv               ss, 1.08 V, -40 C                       schematic         vcel
 drv               ff, 1.08 V, 125 C                       schematic         vcell_v 1.08, drv_mv 80                                                                                                                                                  pass                                                                                               ``drv_fast_hot_low``
 cell_current      ss, 1.08 V, -40 C                       schematic         vcell_v 1.08, icell_ua 32.78, ireplica_ua 32.78                                                                                                                          pass                                                                                               ``cell_current_slow_cold``
 cell_current      ff, 1.08 V, 125 C                       schematic         vcell_v 1.08, icell_ua 50.11, ireplica_ua 50.13                                                                                                                          pass                                                                                               ``cell_current_fast_hot_low``
-sense_offset      ss, 1.08 V, -40 C                       schematic         vcell_v 1.08, offset_mv 0.04883, kick_mv 14.51, t_sense_ns 0.3851                                                                                                        pass                                                                                               ``sense_offset_slow_cold``
-sense_offset      ff, 1.08 V, 125 C                       schematic         vcell_v 1.08, offset_mv 0.04883, kick_mv 11.74, t_sense_ns 0.2384                                                                                                        pass                                                                                               ``sense_offset_fast_hot_low``
-decoder           ss, 1.08 V, -40 C                       schematic         vcell_v 1.08, decode_errors 0, twl_ns 0.3241, trwl_ns 0.2278                                                                                                             pass                                                                                               ``decoder_slow_cold``
-decoder           ff, 1.08 V, 125 C                       schematic         vcell_v 1.08, decode_errors 0, twl_ns 0.2177, trwl_ns 0.15                                                                                                               pass                                                                                               ``decoder_fast_hot_low``
-sequencer_timing  ss, 1.08 V, -40 C                       schematic         vcell_v 1.08, t_wl_en_ns 1.288, t_wl_width_ns 9.893, t_pre_gap_ns 1.144, t_pre_window_ns 7.674, t_addr_setup_ns 0.5157, we_on_write 1, sae_on_read 1, standby_quiet 1    pass                                                                                               ``sequencer_timing_slow_cold``
-sequencer_timing  ff, 1.08 V, 125 C                       schematic         vcell_v 1.08, t_wl_en_ns 0.9546, t_wl_width_ns 9.918, t_pre_gap_ns 0.9732, t_pre_window_ns 8.153, t_addr_setup_ns 0.4629, we_on_write 1, sae_on_read 1, standby_quiet 1  pass                                                                                               ``sequencer_timing_fast_hot_low``
-column_rw         ss, 1.08 V, -40 C                       extracted column  vcell_v 1.08, column_errors 0, t_write_ns 0.313, t_precharge_ns 0.2837, dv_mv 1076                                                                                       pass                                                                                               ``column_rw_slow_cold``
-column_rw         ff, 1.08 V, 125 C                       extracted column  vcell_v 1.08, column_errors 0, t_write_ns 0.2691, t_precharge_ns 0.1767, dv_mv 1075                                                                                      pass                                                                                               ``column_rw_fast_hot_low``
-replica           ss, 1.08 V, -40 C                       extracted column  vcell_v 1.08, t_done_ns 0.1988, dv_done_mv 291.5, rbl_swing_mv 926.3                                                                                                     pass                                                                                               ``replica_slow_cold``
-replica           ff, 1.08 V, 125 C                       extracted column  vcell_v 1.08, t_done_ns 0.1167, dv_done_mv 269, rbl_swing_mv 821.9                                                                                                       pass                                                                                               ``replica_fast_hot_low``
-wl_rc             ss, 1.08 V, -40 C                       extracted column  tau_ns 5.049, first_ok 1, second_ok 1, cell_written 1, written 1                                                                                                         pass                                                                                               ``wl_rc_slow_cold``
+sense_offset      ss, 1.08 V, -40 C                       schematic         vcell_v 1.08, offset_mv -0.04883, kick_mv 21.18, t_sense_ns 0.5717                                                                                                       pass                                                                                               ``sense_offset_slow_cold``
+sense_offset      ff, 1.08 V, 125 C                       schematic         vcell_v 1.08, offset_mv -0.1465, kick_mv 21.23, t_sense_ns 0.3614                                                                                                        pass                                                                                               ``sense_offset_fast_hot_low``
+decoder           ss, 1.08 V, -40 C                       schematic         vcell_v 1.08, decode_errors 0, twl_ns 0.3395, trwl_ns 0.2277                                                                                                             pass                                                                                               ``decoder_slow_cold``
+decoder           ff, 1.08 V, 125 C                       schematic         vcell_v 1.08, decode_errors 0, twl_ns 0.228, trwl_ns 0.1504                                                                                                              pass                                                                                               ``decoder_fast_hot_low``
+sequencer_timing  ss, 1.08 V, -40 C                       schematic         vcell_v 1.08, t_wl_en_ns 1.288, t_wl_width_ns 9.892, t_pre_gap_ns 1.145, t_pre_window_ns 7.675, t_addr_setup_ns 0.5153, we_on_write 1, sae_on_read 1, standby_quiet 1    pass                                                                                               ``sequencer_timing_slow_cold``
+sequencer_timing  ff, 1.08 V, 125 C                       schematic         vcell_v 1.08, t_wl_en_ns 0.9547, t_wl_width_ns 9.918, t_pre_gap_ns 0.9734, t_pre_window_ns 8.152, t_addr_setup_ns 0.4631, we_on_write 1, sae_on_read 1, standby_quiet 1  pass                                                                                               ``sequencer_timing_fast_hot_low``
+column_rw         ss, 1.08 V, -40 C                       extracted column  vcell_v 1.08, column_errors 0, t_write_ns 0.3295, t_precharge_ns 0.2912, dv_mv 1075                                                                                      pass                                                                                               ``column_rw_slow_cold``
+column_rw         ff, 1.08 V, 125 C                       extracted column  vcell_v 1.08, column_errors 0, t_write_ns 0.2774, t_precharge_ns 0.1821, dv_mv 1075                                                                                      pass                                                                                               ``column_rw_fast_hot_low``
+replica           ss, 1.08 V, -40 C                       extracted column  vcell_v 1.08, t_done_ns 0.1988, dv_done_mv 289.9, rbl_swing_mv 926.3                                                                                                     pass                                                                                               ``replica_slow_cold``
+replica           ff, 1.08 V, 125 C                       extracted column  vcell_v 1.08, t_done_ns 0.1167, dv_done_mv 267.3, rbl_swing_mv 821.9                                                                                                     pass                                                                                               ``replica_fast_hot_low``
+wl_rc             ss, 1.08 V, -40 C                       extracted column  tau_ns 5.048, first_ok 1, second_ok 1, cell_written 1, written 1                                                                                                         pass                                                                                               ``wl_rc_slow_cold``
 wl_rc             ff, 1.08 V, 125 C                       extracted column  tau_ns 2.111, first_ok 1, second_ok 1, cell_written 1, written 0                                                                                                         FAIL: signoff sim exit 1, missed written >= 1, both writes read back, tau_ns outside 4.75 to 5.25  ``wl_rc_fast_hot_low``
-wl_rc             MOS ss, res and cap bcs, 1.08 V, -40 C  extracted column  tau_ns 3.07, first_ok 1, second_ok 1, cell_written 1, written 0                                                                                                          FAIL: signoff sim exit 1, missed written >= 1, both writes read back, tau_ns outside 4.75 to 5.25  ``wl_rc_ss_res_bcs``
-wl_rc             MOS ff, res and cap wcs, 1.32 V, -40 C  extracted column  tau_ns 4.387, first_ok 1, second_ok 1, cell_written 1, written 0                                                                                                         FAIL: signoff sim exit 1, missed written >= 1, both writes read back, tau_ns outside 4.75 to 5.25  ``wl_rc_ff_res_wcs``
-access            ss, 1.08 V, -40 C                       extracted column  vdd_saved_v 1.08, vdda_saved_v 1.08, read_errors 0, late_bits 0, tacc_ns 2.941                                                                                           pass                                                                                               ``access_slow_cold``
-access            ff, 1.08 V, 125 C                       extracted column  vdd_saved_v 1.08, vdda_saved_v 1.08, read_errors 0, late_bits 0, tacc_ns 1.968                                                                                           pass                                                                                               ``access_fast_hot_low``
+wl_rc             MOS ss, res and cap bcs, 1.08 V, -40 C  extracted column  tau_ns 3.069, first_ok 1, second_ok 1, cell_written 1, written 0                                                                                                         FAIL: signoff sim exit 1, missed written >= 1, both writes read back, tau_ns outside 4.75 to 5.25  ``wl_rc_ss_res_bcs``
+wl_rc             MOS ff, res and cap wcs, 1.32 V, -40 C  extracted column  tau_ns 4.386, first_ok 1, second_ok 1, cell_written 1, written 0                                                                                                         FAIL: signoff sim exit 1, missed written >= 1, both writes read back, tau_ns outside 4.75 to 5.25  ``wl_rc_ff_res_wcs``
+access            ss, 1.08 V, -40 C                       extracted column  vdd_saved_v 1.08, vdda_saved_v 1.08, read_errors 0, late_bits 0, tacc_ns 3.143                                                                                           pass                                                                                               ``access_slow_cold``
+access            ff, 1.08 V, 125 C                       extracted column  vdd_saved_v 1.08, vdda_saved_v 1.08, read_errors 0, late_bits 0, tacc_ns 2.14                                                                                            pass                                                                                               ``access_fast_hot_low``
 duty              ss, 1.08 V, -40 C                       extracted column  vdd_saved_v 1.08, vdda_saved_v 1.08, read_errors 0, cell_errors 0                                                                                                        pass                                                                                               ``duty_slow_cold``
 duty              ff, 1.08 V, 125 C                       extracted column  vdd_saved_v 1.08, vdda_saved_v 1.08, read_errors 0, cell_errors 0                                                                                                        pass                                                                                               ``duty_fast_hot_low``
 ================  ======================================  ================  =======================================================================================================================================================================  =================================================================================================  =================================
@@ -94,9 +95,11 @@ Run                     Result
 wl_rc prints written = 1 only when tau_ns also lies within 4.75 to 5.25 ns,
 the window of the word-line RC sized for ss, -40 C and wcs. Where cell_written
 is 1, both polarities of the far-end cell were written and read back, and only
-the window was missed. The far-end write therefore holds at every crossing,
-and no circuit was changed. The window belongs to the row far_end_write at
-its own corner, where the RC is 5 ns.
+the window was missed.
+
+Every failed run is such a case, so the far-end write holds at every crossing
+and no circuit was changed. The window belongs to the row far_end_write at its
+own corner, where the RC is 5 ns.
 
 4. Commands
 ===========
@@ -120,20 +123,20 @@ Run                                CPU, s  Command
 ``cell_current_fast_hot_low``      1       ``signoff sim signoff/forbit.toml cell_current --corner ff --at vdd=1.08 --at temp=125 --samples 0 -j 1 --out build/sweeps/crossings/cell_current_fast_hot_low``
 ``sense_offset_slow_cold``         4       ``signoff sim signoff/forbit.toml sense_offset --corner ss --at vdd=1.08 --at temp=-40 --samples 0 -j 1 --out build/sweeps/crossings/sense_offset_slow_cold``
 ``sense_offset_fast_hot_low``      4       ``signoff sim signoff/forbit.toml sense_offset --corner ff --at vdd=1.08 --at temp=125 --samples 0 -j 1 --out build/sweeps/crossings/sense_offset_fast_hot_low``
-``decoder_slow_cold``              86      ``signoff sim signoff/forbit.toml decoder --corner ss --at vdd=1.08 --at temp=-40 --samples 0 -j 1 --out build/sweeps/crossings/decoder_slow_cold``
-``decoder_fast_hot_low``           83      ``signoff sim signoff/forbit.toml decoder --corner ff --at vdd=1.08 --at temp=125 --samples 0 -j 1 --out build/sweeps/crossings/decoder_fast_hot_low``
-``sequencer_timing_slow_cold``     88      ``signoff sim signoff/forbit.toml sequencer_timing --corner ss --at vdd=1.08 --at temp=-40 --samples 0 -j 1 --out build/sweeps/crossings/sequencer_timing_slow_cold``
-``sequencer_timing_fast_hot_low``  83      ``signoff sim signoff/forbit.toml sequencer_timing --corner ff --at vdd=1.08 --at temp=125 --samples 0 -j 1 --out build/sweeps/crossings/sequencer_timing_fast_hot_low``
-``column_rw_slow_cold``            9       ``signoff sim signoff/forbit.toml column_rw --corner ss --at vdd=1.08 --at temp=-40 --samples 0 -j 1 --out build/sweeps/crossings/column_rw_slow_cold``
-``column_rw_fast_hot_low``         9       ``signoff sim signoff/forbit.toml column_rw --corner ff --at vdd=1.08 --at temp=125 --samples 0 -j 1 --out build/sweeps/crossings/column_rw_fast_hot_low``
+``decoder_slow_cold``              97      ``signoff sim signoff/forbit.toml decoder --corner ss --at vdd=1.08 --at temp=-40 --samples 0 -j 1 --out build/sweeps/crossings/decoder_slow_cold``
+``decoder_fast_hot_low``           90      ``signoff sim signoff/forbit.toml decoder --corner ff --at vdd=1.08 --at temp=125 --samples 0 -j 1 --out build/sweeps/crossings/decoder_fast_hot_low``
+``sequencer_timing_slow_cold``     96      ``signoff sim signoff/forbit.toml sequencer_timing --corner ss --at vdd=1.08 --at temp=-40 --samples 0 -j 1 --out build/sweeps/crossings/sequencer_timing_slow_cold``
+``sequencer_timing_fast_hot_low``  87      ``signoff sim signoff/forbit.toml sequencer_timing --corner ff --at vdd=1.08 --at temp=125 --samples 0 -j 1 --out build/sweeps/crossings/sequencer_timing_fast_hot_low``
+``column_rw_slow_cold``            10      ``signoff sim signoff/forbit.toml column_rw --corner ss --at vdd=1.08 --at temp=-40 --samples 0 -j 1 --out build/sweeps/crossings/column_rw_slow_cold``
+``column_rw_fast_hot_low``         10      ``signoff sim signoff/forbit.toml column_rw --corner ff --at vdd=1.08 --at temp=125 --samples 0 -j 1 --out build/sweeps/crossings/column_rw_fast_hot_low``
 ``replica_slow_cold``              7       ``signoff sim signoff/forbit.toml replica --corner ss --at vdd=1.08 --at temp=-40 --samples 0 -j 1 --out build/sweeps/crossings/replica_slow_cold``
-``replica_fast_hot_low``           6       ``signoff sim signoff/forbit.toml replica --corner ff --at vdd=1.08 --at temp=125 --samples 0 -j 1 --out build/sweeps/crossings/replica_fast_hot_low``
-``wl_rc_slow_cold``                53      ``signoff sim signoff/forbit.toml wl_rc --corner ss --at vdd=1.08 --at temp=-40 --samples 0 -j 1 --out build/sweeps/crossings/wl_rc_slow_cold``
-``wl_rc_fast_hot_low``             52      ``signoff sim signoff/forbit.toml wl_rc --corner ff --at vdd=1.08 --at temp=125 --samples 0 -j 1 --out build/sweeps/crossings/wl_rc_fast_hot_low``
-``wl_rc_ss_res_bcs``               54      ``signoff sim sweeps/crossings.toml wl_rc --corner ss_res_bcs --at vdd=1.08 --at temp=-40 --samples 0 -j 1 --out build/sweeps/crossings/wl_rc_ss_res_bcs``
-``wl_rc_ff_res_wcs``               58      ``signoff sim sweeps/crossings.toml wl_rc --corner ff_res_wcs --at vdd=1.32 --at temp=-40 --samples 0 -j 1 --out build/sweeps/crossings/wl_rc_ff_res_wcs``
-``access_slow_cold``               171     ``signoff sim signoff/forbit.toml access --corner ss --at vdd=1.08 --at temp=-40 --at vdda=1.08 --samples 0 -j 1 --out build/sweeps/crossings/access_slow_cold``
-``access_fast_hot_low``            162     ``signoff sim signoff/forbit.toml access --corner ff --at vdd=1.08 --at temp=125 --at vdda=1.08 --samples 0 -j 1 --out build/sweeps/crossings/access_fast_hot_low``
-``duty_slow_cold``                 168     ``signoff sim signoff/forbit.toml duty --corner ss --at vdd=1.08 --at temp=-40 --at vdda=1.08 --samples 0 -j 1 --out build/sweeps/crossings/duty_slow_cold``
-``duty_fast_hot_low``              167     ``signoff sim signoff/forbit.toml duty --corner ff --at vdd=1.08 --at temp=125 --at vdda=1.08 --samples 0 -j 1 --out build/sweeps/crossings/duty_fast_hot_low``
+``replica_fast_hot_low``           7       ``signoff sim signoff/forbit.toml replica --corner ff --at vdd=1.08 --at temp=125 --samples 0 -j 1 --out build/sweeps/crossings/replica_fast_hot_low``
+``wl_rc_slow_cold``                56      ``signoff sim signoff/forbit.toml wl_rc --corner ss --at vdd=1.08 --at temp=-40 --samples 0 -j 1 --out build/sweeps/crossings/wl_rc_slow_cold``
+``wl_rc_fast_hot_low``             53      ``signoff sim signoff/forbit.toml wl_rc --corner ff --at vdd=1.08 --at temp=125 --samples 0 -j 1 --out build/sweeps/crossings/wl_rc_fast_hot_low``
+``wl_rc_ss_res_bcs``               53      ``signoff sim sweeps/crossings.toml wl_rc --corner ss_res_bcs --at vdd=1.08 --at temp=-40 --samples 0 -j 1 --out build/sweeps/crossings/wl_rc_ss_res_bcs``
+``wl_rc_ff_res_wcs``               59      ``signoff sim sweeps/crossings.toml wl_rc --corner ff_res_wcs --at vdd=1.32 --at temp=-40 --samples 0 -j 1 --out build/sweeps/crossings/wl_rc_ff_res_wcs``
+``access_slow_cold``               180     ``signoff sim signoff/forbit.toml access --corner ss --at vdd=1.08 --at temp=-40 --at vdda=1.08 --samples 0 -j 1 --out build/sweeps/crossings/access_slow_cold``
+``access_fast_hot_low``            168     ``signoff sim signoff/forbit.toml access --corner ff --at vdd=1.08 --at temp=125 --at vdda=1.08 --samples 0 -j 1 --out build/sweeps/crossings/access_fast_hot_low``
+``duty_slow_cold``                 182     ``signoff sim signoff/forbit.toml duty --corner ss --at vdd=1.08 --at temp=-40 --at vdda=1.08 --samples 0 -j 1 --out build/sweeps/crossings/duty_slow_cold``
+``duty_fast_hot_low``              163     ``signoff sim signoff/forbit.toml duty --corner ff --at vdd=1.08 --at temp=125 --at vdda=1.08 --samples 0 -j 1 --out build/sweeps/crossings/duty_fast_hot_low``
 =================================  ======  ========================================================================================================================================================================
