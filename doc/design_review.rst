@@ -178,9 +178,9 @@ The table below lists every finding, its severity, the fix and its coverage.
      - moderate
      - Q is sampled 6 ns after each rising edge, the specification's access
        limit, in every macro testbench.
-     - Rows function_typical and function at five corners; the march at tt
-       read 0 bits wrong with the 6 ns sample (`signoff sim
-       signoff/forbit.toml macro --corner tt`, commit 534bc5a, 2026-12-25).
+     - Rows function_typical and function: 0 bits read wrong with the 6 ns
+       sample at all five corners, with the extracted column (CI run of
+       commit d506f7c, 2026-12-25).
    * - R6
      - The Icarus testbench's own ordering failures were required but never
        printed or judged, so sequencer_reset stayed met when they failed.
@@ -190,7 +190,8 @@ The table below lists every finding, its severity, the fix and its coverage.
      - Planted fault sae_on_writes (sense enable gated by the registered EN
        in place of the registered read): a patched copy printed
        ordering_failures = 7 (`python3 -m measure.icarus rtl`), and the
-       [[fault]] entry fails the row sequencer_ordering in every CI run.
+       [[fault]] entry failed the row sequencer_ordering in the CI run of
+       commit d506f7c.
    * - R7
      - Every write of the power testbench put back the word's power-up
        state, so active_uw left out the write current.
@@ -249,5 +250,7 @@ The table below lists every finding, its severity, the fix and its coverage.
        the first-cut sequencer of commit d8b89e3, and 2,126 iterations at 457
        timepoints (37 s) with two cells. The march at tt then took 850 s of
        CPU in place of 1,953 s.
-     - CPU time of the final CI, in the README's results.
+     - The CI run of commit d506f7c (clean clone, empty HOME, extracted
+       column in every macro testbench) took 7,781 s of CPU time (129.7
+       minutes, user plus sys) and 1,209 s on 8 cores.
 

@@ -80,43 +80,68 @@ edge of CLK.
 ## 3. Results
 
 The table gives each row of the specification with the figure seen and the
-run that made it. All figures are from the schematic with estimated wire
-loads, because no block is drawn yet.
+run that made it. Figures are from the CI run of commit d506f7c on 2026-12-25
+(`.ci/run` on a clean clone with an empty HOME, `signoff run` on both
+configurations), unless the row says otherwise. Every macro testbench
+simulates the drawn column as extracted by Magic (capacitance only), with
+every other block on its schematic; signoff's table labels these rows "met on
+the schematic", because the other blocks are, while each run's cells.spice
+holds the column as extracted. The verdict was SIGNOFF PASS for
+signoff/column.toml and SIGNOFF OPEN for signoff/forbit.toml, with every
+failing row in signoff/pending.
 
-Figures are from the CI run of commit 8e9c5fb on 2026-12-25 (`.ci/run` on a
-clean clone, `signoff run signoff/forbit.toml`), unless the row says otherwise.
-The verdict of that run was SIGNOFF OPEN, with every failing row in
-signoff/pending. The CI run of commit bac3ad1 (clean clone, empty HOME) gave
-the same figures, row for row, and the same verdict.
-
-The whole CI took 2,394 s (40 minutes) on 8 cores in the run of 8e9c5fb and
-2,075 s (35 minutes) in the run of bac3ad1, both above its 30-minute aim: one
-64-cycle march at ss alone took 2,090 s of CPU time
-(`signoff sim signoff/forbit.toml macro --corner ss -j 1`, 2026-12-25).
+The whole CI took 1,209 s (20 minutes) on 8 cores and 7,781 s of CPU time
+(129.7 minutes, user plus sys), within its 30-minute aim and the 150-minute
+CPU budget. One 64-cycle march took about 14 minutes of CPU at tt and at ss
+(`signoff sim signoff/forbit.toml macro`, commit ed6fc74), where the first
+cut took 33.
 
 | Row | Limit | Where | Figure | Status |
 |---|---|---|---|---|
 | function_typical | 0 bits read wrong | tt | 0 bits | met |
-| function | 0 bits read wrong | tt, ss, ff, sf, fs | 0 bits at each of the five corners | met |
-| access_time | at most 6 ns | ss, 1.08 V, -40 and 125 C | 2.86 ns (2.79 at -40 C) | met |
+| function | 0 bits read wrong | tt, ss, ff, sf, fs | 0 bits at each of the five corners, Q sampled 6 ns after each edge | met |
+| access_time | at most 6 ns | ss, 1.08 V, -40 and 125 C | 3.30 ns (3.14 at -40 C) | met |
 | read_snm | at least 50 mV, mean - 3 sigma of 30 samples | all corners, 1.08 V, 125 C | 125.2 mV at ff (worst) | met |
 | write_margin | at least 200 mV | all corners, 1.32 V, -40 C | 399.7 mV at sf (worst) | met |
-| far_end_write | the far-end cell writes | ss, 1.08 V, -40 C | written = 1, with tau_ns = 5.04 | met |
-| active_power | at most 300 uW | tt, 50 MHz | 159.6 uW | met |
-| standby_current | at most 10 uA | ff, 1.32 V, 125 C | 8.91 uA (VDD 7.75, VDDA 1.16; 7.26 with CLK stopped) | met |
+| far_end_write | the far-end cell writes | ss, 1.08 V, -40 C | written = 1, driven by the sequencer, with tau_ns = 5.048 | met |
+| active_power | at most 300 uW | tt, 50 MHz | 165.1 uW, every write flipping its word | met |
+| standby_current | at most 10 uA | ff, 1.32 V, 125 C | 8.38 uA (VDD 7.23, VDDA 1.16; 6.73 with CLK stopped) | met |
 | model_agreement | within 15 % | every corner | none: the model is not built | open |
 | sequencer_bench | 0 failures | RTL | none: the bench around the model is not built | open |
 | sequencer_reset | 0 unknown outputs | RTL, Icarus | 0 bits | met |
 | sequencer_routing, _setup, _hold | 0 violations, slack at least 0 | flow corners | none: the flow is not built | open |
-| standby_exit_and_reset (own row) | 0 bits read wrong | tt | 0 bits | met |
 | retention_voltage (stretch) | at most 600 mV, mean + 3 sigma of 30 samples | tt, 125 C | 149.0 mV | met |
 | read_error_probability (stretch) | below 1e-9 per bit | worst corner | none: the model is not built | open |
-| column_area (stretch) | reported | drawn column | none: the column is not drawn | open |
+| column_area (stretch) | reported | drawn column | 282.49 um2 (3.6 by 78.47 um) | reported |
 
-The DR2 runs of the plan review (write_margin at sf with 1.32 V, read_snm at
-ff with 1.08 V) printed a cell supply equal to the row's supply in the CI run
-of commit 82ebbc8; these and the other review runs are listed in
-doc/design_review.rst.
+The project's own rows, from the same run, are listed below.
+
+| Row | Bound | Where | Figure |
+|---|---|---|---|
+| standby_exit_and_reset | 0 bits read wrong | tt | 0 bits |
+| sequencer_ordering | 0 outputs at a wrong level | RTL, Icarus | 0 |
+| precharge_window | at least 3 ns | ss, 1.08 V, 125 C, 50% duty | 7.36 ns |
+| address_setup | at least 0.2 ns | ff, ss | 0.27 ns at ff |
+| reads_at_60_percent_duty, cells_kept_at_60_percent_duty | 0 bits | ss, 1.08 V, 125 C, CLK high 12 ns | 0 bits read wrong, 0 cells changed |
+| decoder_one_hot | 0 cycles wrong | all corners | 0 |
+| column_read_write | 0 errors | all corners | 0 |
+| replica_differential | at least 170 mV | all corners | 266.7 mV at sf (worst) |
+| sense_offset_sigma | at most 15 mV, sigma of 30 samples | tt, ss, fs | 10.72 mV at fs (worst) |
+| cell_read_current | at least 15 uA | ss, -40 C | 32.8 uA |
+| hold_snm, write_snm (stretch) | reported | all corners | 387.2 and 451.5 mV (least) |
+| column: column_read_write | 0 bits | tt, ss cold, ff hot | 0 |
+| column: lu_b, wide_metal | 0 violations | drawn column | 0 and 0 |
+| column: bitline_wire_balance (stretch) | reported | drawn column | 0.65 % between bl and blb |
+
+The runs support a clock high time of 10 ns (every run) and a low time of
+8 ns: with CLK high for 12 ns at ss, 1.08 V, 125 C the macro read every word
+and changed no cell. The planted faults were caught in the same run: the
+swapped sense outputs by access_time, sense enable on writes by
+sequencer_ordering, and a bitline via left out at the sense amplifier by the
+column's LVS. The corner crossings, the 40-seed margin sweep and the
+supply-temperature grid of the access time are recorded in
+doc/corner_crossings.rst, doc/margin_sweep.rst and doc/grid.rst. The review
+runs are listed in doc/design_review.rst.
 
 ## 4. Use
 
