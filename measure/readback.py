@@ -7,7 +7,9 @@ The deck writes its saved vectors with `set wr_singlescale` and
 `set wr_vecnames`, so the file holds one time column and one named column a
 vector. Every sample of Q outside 0.2 to 0.8 of the supply is a bit; a sample
 inside that band counts as an error. Storage nodes are checked at the first
-read, and the run gives no figure if any of them lies in the band.
+read, and the run gives no figure if any of them lies in the band. For the
+sequences of CELLS_KEPT every cell is also compared with its last write at the
+end of the run, and the cells that differ are printed as cell_errors.
 """
 
 import argparse
