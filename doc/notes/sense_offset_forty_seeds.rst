@@ -41,8 +41,12 @@ Reset PMOS 1.00/0.26 alone                             14.51       0.29 to 0.32
 ======
 
 The input pair, the latch NMOS and the latch PMOS were lengthened to 0.50 um
-and the reset PMOS made 1.00/0.26 um, and the drawn column was redrawn to
-match. The offset testbench's sae load was then raised from 20 to 50 fF, so
+and the reset PMOS made 1.00/0.26 um. At L = 0.50 um a row of two devices
+and two dummies needs about 3.8 um of diffusion, more than the 3.6 um pitch
+leaves, so the drawn column now stacks each side's matched devices along the
+column with their gates across it, a dummy at each end of every stack, and
+draws the latch NMOS as two fingers each. The column grew from 74.07 to
+78.47 um. The offset testbench's sae load was then raised from 20 to 50 fF, so
 that its buf_2 gives the edge that the macro's buf_8 gives into 16 amplifiers
 and the 120 fF of extracted sae wire. The margin sweep at commit 762405a gave
 11.49 mV at tt, 9.97 mV at ss, 11.86 mV at ff, 10.16 mV at sf and 12.13 mV at
