@@ -187,15 +187,23 @@ def wide_metal(layout, cell):
 # Bitline wiring from the extracted netlist
 # -----------------------------------------------------------------------------
 
-SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+# "meg" before "m", which SPICE reads as milli
+SCALES = {"meg": 1e6, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6,
+          "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
 
 
 def value(text):
     """A SPICE number such as 1.75e-15 or 83f, in SI units."""
     match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)", text.lower())
-    if not match or (match.group(2) and match.group(2)[0] not in SCALES):
+    suffix = match.group(2) if match else None
+    scale = next((SCALES[prefix] for prefix in SCALES if suffix and suffix.startswith(prefix)),
+                 1.0 if suffix == "" else None)
+    if scale is None:
         raise LayoutError(f"capacitor value {text} is not a number")
-    return float(match.group(1)) * SCALES.get(match.group(2)[:1], 1.0)
+    try:
+        return float(match.group(1)) * scale
+    except ValueError:
+        raise LayoutError(f"capacitor value {text} is not a number") from None
 
 
 def wire_capacitance(path, top, nets):

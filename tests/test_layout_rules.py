@@ -10,6 +10,8 @@ import sys
 import klayout.db as db
 import pytest
 
+from measure.layout_rules import LayoutError, value
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = "column"
 TOLERANCE = 0.005
@@ -299,3 +301,15 @@ def test_netlist_without_the_cell_or_its_bitline_fails(tmp_path):
     path.write_text(NETLIST.replace("Cw0 bl blb {coupling}\n", "").replace(
         "Cw2 blb vss {blb}\n", "").format(bl="9f"))
     assert_fails(run_netlist(clean_gds(tmp_path), path))
+
+
+@pytest.mark.parametrize("text, farads", [("1.75e-15", 1.75e-15), ("83f", 83e-15), ("83fF", 83e-15),
+                                          ("0.5p", 0.5e-12), ("2e-3meg", 2e3), ("400a", 400e-18)])
+def test_spice_values_take_their_scale(text, farads):
+    assert value(text) == pytest.approx(farads)
+
+
+@pytest.mark.parametrize("text", ["nine", "3x", "1.2.3f", ""])
+def test_garbled_spice_values_fail(text):
+    with pytest.raises(LayoutError):
+        value(text)
