@@ -30,9 +30,12 @@ all: venv netlists sequencer layout
 # -----------------------------------------------------------------------------
 venv: $(VENV)/installed
 
+# cocotb must find libpython and its own VPI library for vvp
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(VENV)/bin/cocotb-config --libpython > /dev/null
+	test -f "$$($(VENV)/bin/cocotb-config --lib-name-path vpi icarus)"
 	@touch $@
 
 # -----------------------------------------------------------------------------
@@ -120,7 +123,7 @@ march: all
 # Sweeps outside CI
 # -----------------------------------------------------------------------------
 # three runs at a time, each in its own folder under build/sweeps
-.PHONY: crossings margin-sweep grid
+.PHONY: crossings margin-sweep grid model-grid plots
 
 crossings: all
 	$(PYTHON) scripts/sweeps.py crossings
@@ -130,6 +133,28 @@ margin-sweep: all
 
 grid: all
 	$(PYTHON) scripts/sweeps.py grid
+
+# 75 model points, about 45 CPU-minutes
+model-grid: all
+	$(PYTHON) scripts/sweeps.py model-grid --workers 5
+
+# -----------------------------------------------------------------------------
+# Datasheet curves, drawn from runs at the typical corner and the model grid
+# -----------------------------------------------------------------------------
+PLOT_RUNS := build/plots
+
+plots: all
+	rm -rf $(PLOT_RUNS) && mkdir -p $(PLOT_RUNS)
+	for bench in hold_snm read_snm write_snm model; do \
+	  signoff sim signoff/forbit.toml $$bench --corner tt --samples 0 -j 1 \
+	    --out $(PLOT_RUNS)/$$bench > $(PLOT_RUNS)/$$bench.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) scripts/plot_curves.py butterflies $(PLOT_RUNS)/hold_snm/spec/hold_snm/tt \
+	  $(PLOT_RUNS)/read_snm/spec/read_snm/tt $(PLOT_RUNS)/write_snm/spec/write_snm/tt \
+	  doc/butterflies.png
+	$(PYTHON) scripts/plot_curves.py differential $(PLOT_RUNS)/model/spec/model/tt \
+	  doc/bitline_differential.png
+	$(PYTHON) scripts/plot_curves.py access doc/model_grid.csv doc/access_grid.png
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# sweeps.py  Corner crossings, margin sweep and supply-temperature grid
+# sweeps.py  Crossings, margin sweep, access and model grids
 # =============================================================================
 
 import argparse
@@ -204,6 +204,10 @@ CHECKS = {
                          ("tacc_ns", "max", 3.5, "budget")],
     "duty":             [("read_errors", "max", 0, "limit"), ("cell_errors", "max", 0, "limit")],
     "wl_rc":            [("written", "min", 1, "limit")],
+    "model":            [("dv_error_pct", "max", 15, "limit"), ("access_ns", "max", 6, "limit"),
+                         ("p_error", "max", 1e-9, "limit"), ("dv_error_pct", "max", 8, "budget"),
+                         ("dv_model_mv", "min", 170, "budget"), ("access_ns", "max", 3.5, "budget"),
+                         ("p_error", "max", 1e-12, "budget")],
 }
 
 # Every bench prints a figure that these lists show, so a run that printed
@@ -225,6 +229,7 @@ SHOWN = {
     "access":           ["vdd_saved_v", "vdda_saved_v", "read_errors", "late_bits", "tacc_ns"],
     "duty":             ["vdd_saved_v", "vdda_saved_v", "read_errors", "cell_errors"],
     "wl_rc":            ["tau_ns", "first_ok", "second_ok", "cell_written", "written"],
+    "model":            ["vcell_v", "dv_error_pct", "access_ns", "p_error"],
 }
 
 
@@ -708,9 +713,78 @@ of 3.5 ns (Forbit architecture, section 5, Budgets).
     return 1 if failed_any else 0
 
 
+# -----------------------------------------------------------------------------
+# Model grid
+# -----------------------------------------------------------------------------
+# The model bench at every point, with the comparison transient of the column
+# that the bench always makes, so each point also shows the model's error.
+
+MODEL_SUPPLIES     = [1.08, 1.14, 1.2, 1.26, 1.32]
+MODEL_TEMPERATURES = [-40, 0, 27, 85, 125]
+MODEL_FIGURES      = ["access_ns", "t_sae_ns", "dv_model_mv", "dv_error_pct", "sigma_os_mv",
+                      "sigma_n_mv", "p_error"]
+
+
+def model_grid(workers, report):
+    runs = []
+    for corner in ["ss", "tt", "ff"]:
+        for vdd in MODEL_SUPPLIES:
+            for temp in MODEL_TEMPERATURES:
+                runs.append(Run(f"model_{corner}_{vdd:g}v_{temp:g}c", "model", corner, vdd, temp))
+    cpu, (start, end) = execute_all(runs, "model_grid", workers, "runs", report)
+    origin = span(start, end)
+
+    rows, records, failed_any = [], [], False
+    for run in runs:
+        values = run.nominal
+        state = verdict(run, values)
+        failed_any |= state.startswith("FAIL")
+        figures = [number(values.get(name)) for name in MODEL_FIGURES]
+        rows.append([run.corner, f"{run.vdd:g}", f"{run.temp:g}"] + figures + [state])
+        records.append([run.corner, f"{run.vdd:g}", f"{run.temp:g}"] + figures)
+
+    csv_lines = ["# model_grid.csv  written by scripts/sweeps.py model-grid, " + origin,
+                 ",".join(["corner", "vdd", "temp"] + MODEL_FIGURES)]
+    csv_lines += [",".join(record) for record in records]
+    (ROOT / "doc/model_grid.csv").write_text("\n".join(csv_lines) + "\n")
+
+    text = banner("model_grid.rst", "Model access time and error over supply and temperature",
+                  "Model grid")
+    text += f"""
+The model bench was run at the slow, typical and fast corners over
+{", ".join(f"{vdd:g}" for vdd in MODEL_SUPPLIES)} V and
+{", ".join(f"{temp:g}" for temp in MODEL_TEMPERATURES)} C, with the array at the
+supply of the periphery. At every point the bench simulates its blocks,
+evaluates the model and checks it against a transient of the extracted column.
+The runs were made by ``make model-grid`` {origin}, and took {cpu:.0f} s of CPU
+time in all. The figures are the model's, with parameters from block
+simulations at the same point. The noise term is an estimate from .noise,
+because ngspice has no periodic noise analysis.
+"""
+    text += section(1, "Results")
+    text += """
+The table below gives the model's access time from CLK to Q, sense enable
+after the word line, the bitline differential at sense enable, the model's
+error against the extracted column, the sense offset and noise sigmas and the
+read error probability per bit. Every point is held to the specification's
+6 ns, 15% and 1e-9, and to the budgets of 3.5 ns, 8%, 170 mV and 1e-12
+(Forbit architecture, section 5, Budgets).
+
+"""
+    text += table(["Corner", "VDD, V", "Temp, C", "access_ns", "t_sae_ns", "dv_mv",
+                   "error_pct", "sigma_os_mv", "sigma_n_mv", "p_error", "Result"], rows)
+    text += section(2, "Commands")
+    text += "\nEach point was run by the command below, from the project's root.\n\n"
+    text += table(["Run", "CPU, s", "Command"],
+                  [[literal(run.name), f"{run.cpu_s:.0f}",
+                    literal(shlex.join(run.command("model_grid")))] for run in runs])
+    write("doc/model_grid.rst", text)
+    return 1 if failed_any else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Sweeps outside CI")
-    parser.add_argument("mode", choices=["crossings", "margin", "grid"])
+    parser.add_argument("mode", choices=["crossings", "margin", "grid", "model-grid"])
     parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--report", action="store_true",
                         help="write the document again from the last runs")
@@ -719,7 +793,7 @@ def main(argv=None):
     if not shutil.which("signoff"):
         print("sweeps: signoff is not on PATH", file=sys.stderr)
         return 1
-    modes = {"crossings": crossings, "margin": margin, "grid": grid}
+    modes = {"crossings": crossings, "margin": margin, "grid": grid, "model-grid": model_grid}
     return modes[args.mode](args.workers, args.report)
 
 

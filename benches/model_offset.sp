@@ -1,0 +1,42 @@
+Forbit model, sense amplifier offset samples
+* ============================================================================
+* model_offset.sp  One binary-search step over the offset samples
+* ============================================================================
+
+vsupply vdd 0 {vdd}
+vsae sae_source 0 pwl(0 0 0.1n 0 0.2n {vdd})
+
+* ----------------------------------------------------------------------------
+* Samples
+* ----------------------------------------------------------------------------
+* The model bench repeats each *@repeat block once a sample, with @ as the
+* sample's index. Each sample has its own bitlines on the column's
+* capacitance behind 1 Mohm, so kick-back stays on them. dv@ is bl - blb.
+* The macro drives sae with a buf_8 into 16 amplifiers and their wire, which
+* a buf_2 into a quarter of that load matches.
+
+*@repeat
+vbl@  bl_source@  0 {vdd - (abs(dv@) - dv@) / 2}
+vblb@ blb_source@ 0 {vdd - (abs(dv@) + dv@) / 2}
+rbl@  bl_source@  bl@  1meg
+rblb@ blb_source@ blb@ 1meg
+cbl@  bl@  0 {cbl}
+cblb@ blb@ 0 {cbl}
+xbuffer_sae@ sae@ sae_source vdd 0 sg13g2_buf_2
+csae@ sae@ 0 50f
+xsense@ bl@ blb@ sae@ out@ outb@ vdd 0 sense_amp
+*@end
+
+.option klu reltol=1e-3
+.csparam vsup={vdd}
+
+.control
+set num_threads=1
+tran 20p 1.2n
+*@repeat
+let latch_split@ = v(xsense@.latch_out) - v(xsense@.latch_outb)
+meas tran split@ find latch_split@ at=1.15n
+*@end
+.endc
+
+.end
