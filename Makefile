@@ -17,11 +17,17 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory;
 
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-SEQ_NET  := build/sequencer/sequencer.spice
+SEQ_NET  := build/sequencer/sequencer_routed.spice
+SEQ_SYN  := build/sequencer/sequencer_synth.spice
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := build/flow
+FLOW_NET  := $(FLOW_WORK)/results/ihp-sg13g2/sequencer/base/6_final.v
+FLOW_RPT  := $(FLOW_WORK)/reports/ihp-sg13g2/sequencer/base/address_check.rpt
+LIBERTY   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sequencer venv test signoff check demo march generated clean
+.PHONY: all netlists sequencer flow venv test signoff check demo march generated clean
 
 all: venv netlists sequencer layout
 
@@ -53,12 +59,44 @@ build/xschem/%.spice: xschem/%.sch
 # -----------------------------------------------------------------------------
 # Sequencer
 # -----------------------------------------------------------------------------
-sequencer: $(SEQ_NET)
+sequencer: $(SEQ_NET) $(SEQ_SYN) $(FLOW_RPT)
 
-$(SEQ_NET): rtl/sequencer.sv scripts/synth_sequencer.tcl scripts/verilog_to_spice.py
+build/sequencer/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -c scripts/synth_sequencer.tcl -l $(@D)/yosys.log
-	$(PYTHON) scripts/verilog_to_spice.py build/sequencer/sequencer.v $@
+
+$(SEQ_SYN): build/sequencer/sequencer.v scripts/netlist_spice.py scripts/write_spice.tcl
+	$(PYTHON) scripts/netlist_spice.py $< $@
+
+# the macro benches simulate the routed netlist, clock tree included; its
+# ports are put back in the order of the RTL
+$(SEQ_NET): $(FLOW_NET) build/sequencer/sequencer.v scripts/netlist_spice.py scripts/write_spice.tcl
+	$(PYTHON) scripts/netlist_spice.py --ports-like build/sequencer/sequencer.v $< $@
+
+# -----------------------------------------------------------------------------
+# Sequencer flow: the stock OpenROAD flow at the slow and fast corners
+# -----------------------------------------------------------------------------
+flow: $(FLOW_NET) $(FLOW_RPT)
+
+# one thread, and every run starts from an empty folder
+$(FLOW_NET): rtl/sequencer.sv $(filter-out flow/address_check.tcl,$(wildcard flow/*))
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) \
+	  WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=1 finish > $(FLOW_WORK)/flow.log 2>&1 \
+	  || { tail -n 20 $(FLOW_WORK)/flow.log; echo "flow failed, see $(FLOW_WORK)/flow.log"; exit 1; }
+	@test -s $@ || { echo "no netlist $@"; exit 1; }
+
+# a_q against wl_en with the decoder's delay at each corner, one session a
+# corner's margin
+$(FLOW_RPT): $(FLOW_NET) flow/address_check.tcl flow/constraint.sdc
+	RESULTS_DIR=$(abspath $(dir $(FLOW_NET))) ADDRESS_REPORT=$(abspath $@) \
+	  SLOW_LIB_FILES=$(LIBERTY)/sg13g2_stdcell_slow_1p08V_125C.lib \
+	  FAST_LIB_FILES=$(LIBERTY)/sg13g2_stdcell_fast_1p32V_m40C.lib \
+	  SEQUENCER_SDC=$(abspath flow/constraint.sdc) \
+	  openroad -exit -no_init -threads 1 flow/address_check.tcl > $(FLOW_WORK)/address_check.log 2>&1 \
+	  || { tail -n 20 $(FLOW_WORK)/address_check.log; echo "address check failed"; exit 1; }
+	@test -s $@ || { echo "no report $@"; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Layout: the column, drawn by a Magic script, and the schematic LVS holds it to

@@ -13,7 +13,8 @@ xbuffer_clk clk clk_source vdd 0 sg13g2_buf_4
 
 xclock_gate gclk clk vdd vdd 0 sg13g2_lgcp_1
 xwl_delay0  wl_phase_early gclk vdd 0 sg13g2_dlygate4sd3_1
-xwl_delay1  wl_phase wl_phase_early vdd 0 sg13g2_dlygate4sd1_1
+xwl_delay1  wl_phase_late wl_phase_early vdd 0 sg13g2_dlygate4sd1_1
+xwl_delay2  wl_phase wl_phase_late vdd 0 sg13g2_dlygate4sd1_1
 xwl_en      wl_en_seq wl_phase vdd vdd vdd 0 sg13g2_and3_1
 xdrv_wl_en  wl_en wl_en_seq vdd 0 sg13g2_buf_4
 

@@ -142,7 +142,7 @@ xrbl_hold   rbl_done  vdd rwl_late1 pre_n vdd 0 sg13g2_dlhrq_1
 
 .control
 set num_threads=1
-save v(clk) v(rst_n) v(wl_en) v(pre_n) v(we_en) v(sae) v(a_q3) v(wl15)
+save v(clk) v(rst_n) v(wl_en) v(pre_n) v(we_en) v(sae) v(a_q0) v(a_q1) v(a_q2) v(a_q3) v(wl15)
 + v(xdec.low1) v(xdec.low2) v(xdec.high1) v(xdec.high2)
 tran 0.1n 110n
 
@@ -213,6 +213,30 @@ if settle_low1 < 0 | settle_low2 < 0 | settle_high1 < 0 | settle_high2 < 0 | wl_
   let failures = failures + 1
 end
 
+* decoder delay, from the first address bit to move to the last predecode
+* line to settle; the flow's address check takes it at its own corners
+let aq0_read = -1
+let aq1_read = -1
+let aq2_read = -1
+let aq3_read = -1
+meas tran aq0_read when v(a_q0)=$&half fall=1 td=50n
+meas tran aq1_read when v(a_q1)=$&half rise=1 td=50n
+meas tran aq2_read when v(a_q2)=$&half fall=1 td=50n
+meas tran aq3_read when v(a_q3)=$&half rise=1 td=50n
+let address_moved = aq0_read
+if aq1_read < address_moved
+  let address_moved = aq1_read
+end
+if aq2_read < address_moved
+  let address_moved = aq2_read
+end
+if aq3_read < address_moved
+  let address_moved = aq3_read
+end
+if aq0_read < 0 | aq1_read < 0 | aq2_read < 0 | aq3_read < 0
+  let failures = failures + 1
+end
+
 * enables by cycle
 let we_write = -1
 let we_read = -1
@@ -270,6 +294,7 @@ else
     let t_pre_window_ns = window_read * 1e9
   end
   let t_addr_setup_ns = (wl_en_read - settled) * 1e9
+  let t_decoder_ns = (settled - address_moved) * 1e9
   let t_reset_wl_ns = reset_wl * 1e9
   let t_reset_order_ns = (a_q3_clear - wl15_low) * 1e9
   let we_on_write = 0
@@ -289,6 +314,7 @@ else
   print t_pre_gap_ns
   print t_pre_window_ns
   print t_addr_setup_ns
+  print t_decoder_ns
   print t_reset_wl_ns
   print t_reset_order_ns
   print we_on_write

@@ -16,7 +16,7 @@ was taken and the test or run that covers it. No requirement was eased. A
 second reading of the plan added cases R1 to R3, and the review of the first
 cut, in which every block was transistors on the schematic, added R4 to R12. Results name the run that
 made them; "open" means that the covering part is not built yet, and every
-such item stands in signoff/pending.
+such item stands in the pending list of the sign-off.
 
 2. Findings
 ===========
@@ -39,8 +39,12 @@ The table below lists every finding, its severity, the fix and its coverage.
      - serious
      - The model adds the chain delay t_chain from a block bench at the same
        corner, and the comparison transient drives sae through the real chain.
-     - Model bench at ss and ff, and a unit test of the chain-delay shift.
-       Open: the model is not built yet.
+     - Unit test of the chain-delay shift (tests/test_model.py, a delay d
+       moves dV by I d / C at two values of d). The model bench at every
+       corner in CI. In the model grid (`make model-grid`, commit ca6268a,
+       2026-12-25) the chain took 0.575 ns at ss, 1.08 V, -40 C and 0.237 ns
+       at ff, 1.32 V, -40 C, and the model's dV at sense enable was 5.26%
+       and 4.81% from the extracted column, against 15%.
    * - DR2
      - Rows that set vdd with at leave an array fed from vdda at the corner's
        value, so read SNM and write margin would run at the wrong cell supply.
@@ -119,8 +123,11 @@ The table below lists every finding, its severity, the fix and its coverage.
      - serious
      - The model adds the read-current sigma and the replica spread, and the
        differential budget at sae rises to 170 mV.
-     - Model unit test with the worked answer 3.8e-8. Open: the model is not
-       built yet.
+     - Model unit test with the worked answer 3.8e-8 (tests/test_model.py).
+       In the model grid (`make model-grid`, commit ca6268a, 2026-12-25) the
+       worst point was ss, 1.08 V, -40 C: dV = 800 mV at sense enable,
+       sigma_os = 11.9 mV, noise 46.4 mV (an estimate from .noise), s_I =
+       6.1%, sigma_rep = 13.6 mV, P_err = 1.6e-30 per bit.
    * - DR9
      - In the retention revision, an access while VDDA is still low flips the
        whole row.
@@ -153,10 +160,20 @@ The table below lists every finding, its severity, the fix and its coverage.
      - Clock buffers that the flow adds can delay the address against wl_en,
        and neither setup nor hold slack compares them.
      - serious
-     - The routed netlist is to be simulated in the macro benches, and a_q is
-       to be constrained to settle before wl_en with the decoder delay and
-       0.2 ns, at both flow corners.
-     - Open: the sequencer flow is not built yet.
+     - The macro benches simulate the routed netlist, clock tree included.
+       After the flow, one OpenSTA session holds each a_q bit to settle
+       before wl_en by the decoder's delay at that corner plus 0.2 ns
+       (0.238 ns at ss, 1.08 V, 125 C and 0.101 ns at ff, 1.32 V, -40 C,
+       t_decoder_ns of the sequencer_timing bench on the routed netlist). A
+       first cut that took the decoder's ss budget of 0.3 ns at both corners
+       missed by 0.20 ns at the fast corner (note "Address check margin").
+     - sequencer_flow: address_slack_slow_ns = 0.3798, address_slack_fast_ns
+       = 0.0452, so setup_slack_ns = 0.0452 (`make sequencer`, 2026-12-25),
+       after a third word-line delay cell was added and the clock tree was
+       kept off the delay chain. On the same netlist sequencer_timing gave
+       t_addr_setup_ns = 0.344 at ff and 0.695 at ss (`signoff sim
+       signoff/forbit.toml sequencer_timing --corner ff` and `--corner ss`,
+       2026-12-25).
    * - R4
      - Precharge started 13 delay cells after wl_en fell, 7.6 ns at ss,
        1.08 V, 125 C, so it lasted 1.1 ns at 50% duty and vanished with CLK

@@ -32,6 +32,7 @@ module sequencer (
     logic rst_delayed_n;
     logic rst_late_n;
     logic wl_phase_early;
+    logic wl_phase_late;
     logic wl_phase;
     logic write_window;
     logic bitline_window;
@@ -96,10 +97,14 @@ module sequencer (
     // -------------------------------------------------------------------------
     // Both edges of the gated clock pass the same cells, so wl_en is high for
     // exactly the high phase of CLK. The delay covers clock-to-q and the
-    // predecoder with 0.2 ns to spare.
+    // predecoder with 0.2 ns to spare. With two cells the flow's address
+    // check missed by 0.035 ns at the fast corner under its 5% derate, so a
+    // third cell was added. An sd3 cell there gave more margin, but its slow
+    // edge stalled the march at tt (timestep too small).
 
     sg13g2_dlygate4sd3_1 u_wl_delay0 (.X(wl_phase_early), .A(gclk));
-    sg13g2_dlygate4sd1_1 u_wl_delay1 (.X(wl_phase),       .A(wl_phase_early));
+    sg13g2_dlygate4sd1_1 u_wl_delay1 (.X(wl_phase_late),  .A(wl_phase_early));
+    sg13g2_dlygate4sd1_1 u_wl_delay2 (.X(wl_phase),       .A(wl_phase_late));
 
     // -------------------------------------------------------------------------
     // Precharge gap

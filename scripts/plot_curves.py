@@ -92,7 +92,9 @@ def access(grid_csv, png):
     if not rows:
         sys.exit(f"{grid_csv}: no rows")
 
-    corners = sorted({row["corner"] for row in rows})
+    order = ["ss", "tt", "ff", "sf", "fs"]
+    corners = sorted({row["corner"] for row in rows}, key=lambda name: (name not in order,
+                                                                          order.index(name) if name in order else 0, name))
     figure, axes = plt.subplots(1, len(corners), figsize=SIZE, sharey=True, squeeze=False)
     for axis, corner in zip(axes[0], corners):
         for temp in sorted({float(row["temp"]) for row in rows}):

@@ -89,7 +89,7 @@ def execute(run, target):
 
 def figures_of(folder):
     values = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = folder / name
         if not path.exists():
             continue

@@ -1,4 +1,4 @@
-/* Gate netlist in the form that Yosys writes, for verilog_to_spice.py */
+/* Gate netlist in the form that Yosys writes */
 
 module small(CLK, RST_N, A, Y, Z, W);
   input CLK;
@@ -25,7 +25,6 @@ module small(CLK, RST_N, A, Y, Z, W);
     .CLK(CLK),
     .D(stage[1]),
     .Q(Y[1]),
-    .Q_N(),
     .RESET_B(1'b1)
   );
   sg13g2_nand2_1 _2_ (

@@ -155,15 +155,19 @@ on PATH). The run times are CPU times on one core of this machine.
 | `make march` | The 64-cycle checkerboard march at the typical corner, with every word read back | about 15 minutes |
 | `make check` | Builds everything, runs the unit tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/ | see section 3 |
 | `make crossings`, `make margin-sweep`, `make grid` | The runs outside CI: each block's shortest bench at the corner crossings, the 40-seed margin sweep and the supply-temperature grid of the access time, each writing its table into doc/ | see each table |
+| `make model-grid` | The model bench at ss, tt and ff over five supplies and five temperatures, 75 points, writing its table and CSV into doc/ | 3,399 s of CPU, 14 minutes on 4 workers |
+| `make plots` | Runs the butterfly benches and the model bench at tt and draws the datasheet's curves into doc/ from them and from the model grid's CSV | about 2 minutes |
+| `make flow` | The stock OpenROAD flow on the sequencer at its slow and fast corners, and the address check after it (also part of `make all`) | about 1 CPU-minute |
 
 `.ci/run` installs make and rsync where they are missing and then runs `make
 check`.
 
 The project needs ngspice, xschem, Magic, KLayout's Python module, Yosys,
-Icarus Verilog and the IHP SG13G2 kit under $PDK_ROOT, and the sign-off tool
-`signoff`. Of the unit tests, tests/test_sequencer_tb.py needs Icarus Verilog
-and Yosys, and tests/test_layout_rules.py the klayout module of
-requirements.txt; the others need Python alone. `signoff` judges every row of
+Icarus Verilog, OpenROAD with its flow scripts in $FLOW_HOME and the IHP
+SG13G2 kit under $PDK_ROOT, and the sign-off tool `signoff`. Of the unit
+tests, tests/test_sequencer_tb.py needs Icarus Verilog, Yosys and cocotb,
+tests/test_netlist_spice.py needs Yosys, and tests/test_layout_rules.py the
+klayout module of requirements.txt; the others need Python alone. `signoff` judges every row of
 the specification over its corners and mismatch samples. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in signoff/pending, which lists
@@ -177,11 +181,13 @@ The sources are laid out as follows.
 |---|---|
 | xschem/ | Leaf cells: bitcell, replica_cell, precharge, write_driver, sense_amp, dout_latch, predecoder, row_driver |
 | spice/ | Hand-written levels: column, replica_column, row_decoder; forbit.spice is typed out by scripts/gen_forbit.py |
-| rtl/ | Sequencer in SystemVerilog, synthesised by scripts/synth_sequencer.tcl and written as SPICE by scripts/verilog_to_spice.py |
-| benches/ | ngspice testbenches; stim_*.inc are typed out by measure/stimulus.py, cells_*.inc by scripts/gen_forbit.py |
+| rtl/ | Sequencer in SystemVerilog, synthesised by scripts/synth_sequencer.tcl |
+| flow/ | Settings, constraints and hooks of the stock OpenROAD flow for the sequencer, and the address check after it (address_check.tcl); scripts/netlist_spice.py writes the routed and the synthesised netlists as SPICE with Yosys write_spice |
+| model/ | Read-path model (read_path.py) and the model bench that simulates its blocks and checks it against the extracted column (bench.py) |
+| benches/ | ngspice testbenches; model_*.sp are the block runs of the model bench; stim_*.inc are typed out by measure/stimulus.py, cells_*.inc by scripts/gen_forbit.py |
 | measure/ | Measurement code run after the benches (SNM, retention, read-back, access time, supply current) and on the drawn column (LU.b, wide-metal spacing, bitline wiring) |
 | layout/ | column.tcl, the Magic script that draws the column; scripts/plot_layout.py draws doc/column_layout.png from its GDS |
 | signoff/ | Sign-off configurations (forbit.toml for the macro, column.toml for the drawn column), the locked limits and the pending list |
 | sweeps/ | Configuration of the corner crossings, run by scripts/sweeps.py outside CI |
-| tests/ | Unit tests, the sequencer testbench, test inputs (cases/) and planted faults (faults/) |
-| doc/ | Bitcell sizing, the plan review record and notes on design failures (notes/) |
+| tests/ | Unit tests, the sequencer's Icarus testbench and cocotb bench (sequencer_bench.py), test inputs (cases/) and planted faults (faults/) |
+| doc/ | Datasheet, bitcell sizing, plan review record, sweep and grid records, and notes on design failures (notes/); the PNGs are drawn by scripts/plot_curves.py and scripts/plot_layout.py, model_grid.csv is written by scripts/sweeps.py |
