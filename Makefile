@@ -172,9 +172,9 @@ margin-sweep: all
 grid: all
 	$(PYTHON) scripts/sweeps.py grid
 
-# 75 model points, about 45 CPU-minutes
+# 75 model points, about 67 CPU-minutes
 model-grid: all
-	$(PYTHON) scripts/sweeps.py model-grid --workers 5
+	$(PYTHON) scripts/sweeps.py model-grid --workers 6
 
 # -----------------------------------------------------------------------------
 # Datasheet curves, drawn from runs at the typical corner and the model grid

@@ -155,7 +155,7 @@ on PATH). The run times are CPU times on one core of this machine.
 | `make march` | The 64-cycle checkerboard march at the typical corner, with every word read back | about 15 minutes |
 | `make check` | Builds everything, runs the unit tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/ | see section 3 |
 | `make crossings`, `make margin-sweep`, `make grid` | The runs outside CI: each block's shortest bench at the corner crossings, the 40-seed margin sweep and the supply-temperature grid of the access time, each writing its table into doc/ | see each table |
-| `make model-grid` | The model bench at ss, tt and ff over five supplies and five temperatures, 75 points, writing its table and CSV into doc/ | 3,399 s of CPU, 14 minutes on 4 workers |
+| `make model-grid` | The model bench at ss, tt and ff over five supplies and five temperatures, 75 points, writing its table and CSV into doc/ | 4,023 s of CPU, 11 minutes on 6 workers |
 | `make plots` | Runs the butterfly benches and the model bench at tt and draws the datasheet's curves into doc/ from them and from the model grid's CSV | about 2 minutes |
 | `make flow` | The stock OpenROAD flow on the sequencer at its slow and fast corners, and the address check after it (also part of `make all`) | about 1 CPU-minute |
 
