@@ -167,8 +167,8 @@ The table below lists every finding, its severity, the fix and its coverage.
        t_decoder_ns of the sequencer_timing bench on the routed netlist). A
        first cut that took the decoder's ss budget of 0.3 ns at both corners
        missed by 0.20 ns at the fast corner (note "Address check margin").
-     - sequencer_flow: address_slack_slow_ns = 0.3798, address_slack_fast_ns
-       = 0.0452, so setup_slack_ns = 0.0452 (`make sequencer`, 2026-12-25),
+     - sequencer_flow: address_slack_slow_ns = 0.3805, address_slack_fast_ns
+       = 0.0460, so setup_slack_ns = 0.0460 (`make sequencer`, 2026-12-26),
        after a third word-line delay cell was added and the clock tree was
        kept off the delay chain. On the same netlist sequencer_timing gave
        t_addr_setup_ns = 0.344 at ff and 0.695 at ss (`signoff sim

@@ -49,13 +49,14 @@ export CTS_BUF_DISTANCE       = 100
 # pads the registers' clocks with 36 delay buffers to balance them, which
 # moves wl_en and pre_n. -no_insertion_delay builds a plain tree instead.
 # Left to find its own roots, it also builds trees on the delay chain's nets
-# (gap[0], gap[2]) and on gclk and register_clock, which added 0.45 ns to the
-# access time at ss. The sequencer's own clock gate and buffer drive its
-# registers as designed, so the tree builder gets CLK alone as its root.
+# (gap[0], gap[2]) and on CLK and gclk, which added 0.45 ns to the access time
+# at ss. A tree on CLK runs in standby and raised the standby current at ff,
+# 1.32 V, 125 C from 8.7 to 12.4 uA. Only the 17 data registers behind
+# u_register_clock, which the clock gate stops in standby, get a tree.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
                   -sink_clustering_size $(CTS_CLUSTER_SIZE) \
                   -distance_between_buffers $(CTS_BUF_DISTANCE) \
-                  -no_insertion_delay -clk_nets CLK
+                  -no_insertion_delay -clk_nets register_clock
 export HOLD_SLACK_MARGIN      = 0.05
 export SETUP_SLACK_MARGIN     = 0.02
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -36,18 +36,24 @@ decoder delay plus 0.2 ns. With the delays first measured (0.260 and
 0.0319 ns at the fast one, but only because the tree builder had put two
 levels of clock buffers on the delay chain's nets (gap[0] and gap[2]). They
 delayed wl_en by about 0.2 ns at tt and made the access time 3.74 ns at ss,
-1.08 V, 125 C. The tree builder now gets CLK as its only root, so the
-sequencer's own clock gate and buffer drive its registers as designed.
-Without the buffers on the chain the fast corner missed by 0.035 ns under the
-5% derate.
+1.08 V, 125 C. Without the buffers on the chain the fast corner missed by
+0.035 ns under the 5% derate.
 
 A third word-line delay cell closes it. An sd3 cell in place of the second
 sd1 cell gave 0.137 ns of slack, but the 64-cycle march at tt then stopped
-with "timestep too small" at 592 ns and, with the clock-tree root changed, at
-632 ns, while the same march passed with the sd1 chain. Two sd1 cells after
-the sd3 cell give 0.0452 ns at the fast corner and 0.3798 ns at the slow one,
-with register setup slack 3.14 ns and hold slack 1.23 ns (`make sequencer`,
-2026-12-25). The ports also lost the buffers that the flow put on them by
+with "timestep too small" at 592 ns, while the same march passed with the
+sd1 chain. Two sd1 cells after the sd3 cell are used instead.
+
+The tree builder's root took two more tries. With CLK as its only root, a
+three-buffer tree ran through standby and the CI run of commit 1664276
+missed standby_current with 12.42 uA at ff, 1.32 V, 125 C (limit 10 uA,
+8.38 uA before the flow). With register_clock as its only root, the tree
+sits behind the clock gate: standby took 8.66 uA and the access time
+3.49 ns at ss, 1.08 V, 125 C (`signoff sim signoff/forbit.toml standby
+--corner ff` and `access --corner ss`, 2026-12-26). The address check now
+passes with 0.3805 ns at the slow corner and 0.0460 ns at the fast one, with
+register setup slack 3.06 ns and hold slack 1.26 ns (`make sequencer`,
+2026-12-26). The ports also lost the buffers that the flow put on them by
 default, because the sequencer's ports meet the macro's own drivers and
 decoder. The fast-corner slack is small, and a change of the clock tree or
 of the delay chain must be checked against it.

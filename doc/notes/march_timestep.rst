@@ -1,0 +1,34 @@
+.. ============================================================================
+.. march_timestep.rst  March stopped by a failed timestep at tt
+.. ============================================================================
+
+=========================
+March timestep at tt
+=========================
+
+1. Failure
+==========
+
+With the routed sequencer in place of the synthesised one, the 64-cycle march
+at tt stopped with "timestep too small" three times: at 592 ns (trouble with
+node xdut.d_q0) with an sd3 word-line delay cell and a clock tree on
+register_clock, at 632 ns (xdut.xseq.x6.net5) with the sd3 cell and a tree on
+CLK, and at 161 ns (xbrst.net1, the testbench's RST_N buffer) with the final
+sequencer. Every run used KLU, gear and reltol 2e-3. The same march had
+passed at all five corners with the synthesised sequencer, and with the
+routed one while the tree sat on CLK.
+
+2. Cause
+========
+
+Not traced. The failing nodes are quiet at the failing times, and the failure
+moves with the sequencer's netlist, so it is taken as a convergence failure
+of the transient at the loose tolerance, not as a fault of the circuit.
+Raising the iteration limit (itl4=40) gave the same failure at 161 ns, and
+method=trap moved it to 682 ns at the same node.
+
+3. Fix
+======
+
+The march runs at reltol 1e-3, as the other macro testbenches do. That costs
+CPU time (see the pending list for the whole CI's CPU time).
