@@ -30,5 +30,8 @@ method=trap moved it to 682 ns at the same node.
 3. Fix
 ======
 
-The march runs at reltol 1e-3, as the other macro testbenches do. That costs
-CPU time (see the pending list for the whole CI's CPU time).
+The march runs at reltol 1e-3, as the other macro testbenches do. At tt it
+then read every word back and took 1,576 s of CPU time, with other runs
+sharing the cores (`signoff sim signoff/forbit.toml macro --corner tt -j 1`,
+2026-12-26). That costs CPU time, and the whole CI's CPU time stands in the
+pending list.

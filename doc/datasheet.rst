@@ -1,0 +1,319 @@
+.. ============================================================================
+.. datasheet.rst  Forbit 16 x 16 SRAM macro datasheet
+.. ============================================================================
+
+==========================================
+Forbit 16-word by 16-bit SRAM, IHP SG13G2
+==========================================
+
+1. Description
+==============
+
+Forbit is a single-port 6T SRAM macro of 16 words of 16 bits on IHP SG13G2
+sg13_lv devices. It holds the fault records and trim shadow values of a
+power-management sequencer, and writes and reads from 1.08 to 1.32 V and from
+-40 to 125 C at a 50 MHz clock, with access under 6 ns. Every block is
+transistors: the leaf cells are xschem schematics, the levels above them are
+hand-written SPICE, and the access sequencer is SystemVerilog on the kit's
+standard cells, simulated as their transistor netlists.
+
+The array has one word a row and no column multiplexer. A read opens one word
+line for the high phase of CLK. A replica column at the far end of the word
+lines discharges its bitline through four cells that always read 0, and the
+inverter on it starts sense enable, so the sense point follows the cell
+current over process, supply and temperature. A write drives both bitlines
+of every column from cross-coupled drivers while the word line is high and
+until precharge starts.
+
+::
+
+            A[3:0] D[15:0] WE EN RST_N CLK
+                        |
+              +---------v----------+  a_q[3:0]  +-------------+  WL[15:0]
+              |  sequencer (SV on  |----------->| row decoder |-----------+
+              |  sg13g2 std cells) |  wl_en     | predecode + |           |
+              +--+----+----+----+--+----------->| NAND3 + INV |   +-------v-------+  RWL  +---------+
+                 |    |    |    ^               +-------------+   | 16 x 16 array |<------| replica |
+           pre_n |  we_en sae   | rbl_done                        | of bitcells   |       | column  |
+                 |    |    |    +---------------------------------| (VDDA)        |       | (VDDA)  |
+                 v    v    v                                      +-------+-------+       +---------+
+              +--------------------------------------------------------+  BL/BLB x 16
+              | 16 column peripheries: precharge and equalizer,        |
+              | cross-coupled write driver, latch-type sense amplifier |
+              +---------------------------+----------------------------+
+                                          | out/outb x 16
+                                  +-------v--------+
+                                  | 16 output      |----> Q[15:0]
+                                  | latches        |
+                                  +----------------+
+
+2. Ports
+========
+
+The macro has the ports below. Every input is registered on the rising edge
+of CLK.
+
+=======  =========  ======================================================
+Port     Direction  Description
+=======  =========  ======================================================
+CLK      input      Clock, 50 MHz nominal, 50% duty cycle
+RST_N    input      Asynchronous reset of the sequencer, active low
+EN       input      Access enable, low holds the macro in standby
+WE       input      Write when high, read when low
+A[3:0]   input      Word address
+D[15:0]  input      Write data
+Q[15:0]  output     Read data, held until the next read
+VDD      supply     Periphery and sequencer, 1.08 to 1.32 V
+VDDA     supply     Bitcells and replica cells, equal to VDD in this revision
+VSS      supply     Ground
+=======  =========  ======================================================
+
+3. Timing
+=========
+
+3.1 Cycle
+---------
+
+A cycle starts at the rising edge of CLK, at which EN, WE, A and D are
+registered. The diagram shows a read of word k, a write of word j and a
+standby cycle. Precharge is on while pre_n is low. It stops at the rising
+edge of an enabled cycle and stays on through standby. The word line follows
+the high phase of CLK, two delay cells late, so that the address has settled
+through the decoder first. Sense enable rises once the replica bitline has
+crossed its detector (rbl_done) and falls with the word line. Precharge
+returns two delay cells after the word line has fallen, and the write drivers
+(we_en) stay on until then. Q changes once the sense amplifiers have latched
+and holds until the next read.
+
+::
+
+    CLK       __/~~~~~~~~~~~\___________/~~~~~~~~~~~\___________/~~~~~~~~~~~\___
+    EN        ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\____________________
+    WE        _____________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+    A, D      X=== k ==============X===== j, data =========X==== any ===========
+    pre_n     __/~~~~~~~~~~~~~~~~\______/~~~~~~~~~~~~~~~~\______________________
+    wl_en     ____/~~~~~~~~~~~\___________/~~~~~~~~~~~\_________________________
+    rbl_done  ______/~~~~~~~~~~~~\______________________________________________
+    sae       _______/~~~~~~~~\_________________________________________________
+    we_en     ____________________________/~~~~~~~~~~~~~~\______________________
+    Q         == old ===X=== word k ============================================
+
+3.2 Clock and inputs
+--------------------
+
+The clock limits below are those that the runs support. The setup and hold
+times of the inputs are the constraints of the sequencer's flow, met at its
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate.
+
+======================  =======  ====================================================
+Parameter               Value    Run
+======================  =======  ====================================================
+Clock period            20 ns    Every macro testbench (50 MHz)
+CLK high time, minimum  10 ns    Every macro testbench
+CLK low time, minimum   8 ns     duty bench, CLK high for 12 ns at ss, 1.08 V, 125 C
+Input setup to CLK      5 ns     Flow constraint, register setup slack 3.06 ns
+Input hold after CLK    2 ns     Flow constraint, hold slack 1.26 ns
+RST_N low pulse         3 ns     events bench, resets 3 ns long in a write and a read, tt
+Precharge window        7.16 ns  sequencer_timing at ss, 1.08 V, 125 C, 50% duty
+======================  =======  ====================================================
+
+The flow figures are from ``make sequencer`` on 2026-12-26, and the precharge
+window from the CI run of section 4. The clock high time sets the word-line pulse, so a
+shorter high time than 10 ns has not been run. The low time holds the
+precharge window, which stays above the 3 ns that the bitlines need with CLK
+high for 12 ns. The address must also settle through the decoder before the
+word line rises. The flow checks that a_q settles before wl_en by the
+decoder's delay plus 0.2 ns, and the routed sequencer passes with 0.381 ns to
+spare at the slow corner and 0.046 ns at the fast one.
+
+4. Electrical characteristics
+=============================
+
+The table gives every row of the specification with its limit, the figure,
+the corner at which the figure was taken and whether it comes from the model,
+the schematic or the extracted column. Every figure is from the CI run of
+commit 8fb0dc2 on 2026-12-26 (``.ci/run`` on a clean clone, ``signoff run``
+on both configurations, verdict SIGNOFF PASS for both), where the
+figure is the worst over the corners and samples that the row names. "Extracted
+column" means that the drawn column, as extracted by Magic (capacitance
+only), was simulated with every other block on its schematic and the
+sequencer as its transistor netlist.
+
+=======================  ======================  =====================  ==================  =========  ================
+Row                      Limit                   Where                  Figure              Source     Status
+=======================  ======================  =====================  ==================  =========  ================
+function_typical         0 bits read wrong       tt, 64-cycle march     0 bits              extracted  met
+function                 0 bits read wrong       all five corners       0 bits at each      extracted  met
+access_time              at most 6 ns            ss, 1.08 V, -40/125 C  3.49 ns at 125 C    extracted  met
+read_snm                 at least 50 mV          every corner, 1.08 V,  125.2 mV at ff      schematic  met
+                         (mean - 3 sigma, 30)    125 C
+write_margin             at least 200 mV         every corner, 1.32 V,  399.7 mV at sf      schematic  met
+                                                 -40 C
+far_end_write            written through 5 ns    ss, 1.08 V, -40 C      written             extracted  met
+                         RC
+active_power             at most 300 uW          tt, 50 MHz             172.3 uW            extracted  met
+standby_current          at most 10 uA           ff, 1.32 V, 125 C      8.66 uA             extracted  met
+model_agreement          within 15%              every corner           5.33% at ss         model      met
+sequencer_bench          0 failed checks         RTL, cocotb            0 of 149,728        RTL        met
+sequencer_reset          0 unknown outputs       RTL, Icarus            0 bits              RTL        met
+sequencer_routing        0 violations            flow                   0                   flow       met
+sequencer_setup          slack at least 0        slow and fast, 5%      0.046 ns            flow       met
+sequencer_hold           slack at least 0        slow and fast, 5%      1.257 ns            flow       met
+retention_voltage        at most 600 mV          tt, 125 C, mean +      149.0 mV            schematic  stretch, met
+                                                 3 sigma of 30
+read_error_probability   below 1e-9 per bit      worst corner           1.5e-30 at ss       model      stretch, met
+column_area              reported                drawn column           282.49 um2          layout     reported
+=======================  ======================  =====================  ==================  =========  ================
+
+The project's own rows, from the same run, hold the blocks to the budgets of
+the architecture (section 5, Budgets).
+
+=============================  =======================  =====================  ==================
+Row                            Bound                    Where                  Figure
+=============================  =======================  =====================  ==================
+standby_exit_and_reset         0 bits read wrong        tt                     0 bits
+sequencer_ordering             0 outputs wrong          RTL, Icarus            0
+precharge_window               at least 3 ns            ss, 1.08 V, 125 C      7.16 ns
+address_setup                  at least 0.2 ns          ff, ss                 0.344 ns at ff
+reads_at_60_percent_duty       0 bits read wrong        ss, 1.08 V, 125 C      0 bits
+cells_kept_at_60_percent_duty  0 cells changed          ss, 1.08 V, 125 C      0 cells
+decoder_one_hot                0 cycles wrong           every corner           0
+column_read_write              0 errors                 every corner           0
+replica_differential           at least 170 mV          every corner           266.7 mV at sf
+sense_offset_sigma             at most 15 mV            tt, ss, fs, 30 runs    10.72 mV at fs
+cell_read_current              at least 15 uA           ss, 1.08 V, -40 C      32.78 uA
+model_dv_at_sae                at least 170 mV          every corner           756 mV at sf
+replica_crossing               at most 0.5 ns           ss, -40 and 125 C      0.308 ns
+cell_current_spread            at most 12%              every corner           6.09% at ss
+bitline_capacitance            at most 30 fF            every corner           20.46 fF at ss
+replica_bitline_capacitance    at most 30 fF            every corner           19.15 fF at ff
+model_access_budget (stretch)  at most 3.5 ns           ss, -40 and 125 C      3.07 ns
+=============================  =======================  =====================  ==================
+
+5. Margins under mismatch
+=========================
+
+Read SNM, sense offset and retention voltage are judged by signoff over 30
+fixed-seed mismatch samples in every CI run. A longer sweep of 40 seeds at
+the worst corner of each quantity was made by ``make margin-sweep`` at commit
+762405a (2026-12-25, 957 s of CPU time). Its results are given in the table
+below, from the schematic.
+
+================  =================  =====  =====  =================  ======  ======
+Quantity          Corner             Mean   Sigma  Judged             Limit   Budget
+================  =================  =====  =====  =================  ======  ======
+Read SNM, mV      ff, 1.08 V, 125 C  154.7  9.99   124.8 (mean - 3s)  >= 50   >= 80
+Hold SNM, mV      fs, 1.08 V, 125 C  378.7  7.99   354.7 (mean - 3s)  none    none
+Write margin, mV  sf, 1.32 V, -40 C  401.0  18.4   361.3 (least)      >= 200  >= 300
+Sense offset, mV  fs, 1.08 V, 125 C  3.19   12.1   12.1 (sigma)       <= 15   <= 15
+Retention, mV     fs, 1.08 V, 125 C  133.6  16.5   183.1 (mean + 3s)  <= 600  <= 450
+Read current, uA  ss, 1.08 V, -40 C  32.58  2.3    27.29 (least)      >= 15   >= 15
+================  =================  =====  =====  =================  ======  ======
+
+The sense offset is the worst of the five corners swept, and the read
+current spread is 7.1% sigma over mean against a budget of 12%. The hold,
+read and write butterflies of the nominal cell at tt, 1.2 V, 27 C are shown
+below (``make plots``, commit e9e3ba2).
+
+.. image:: butterflies.png
+
+The read error probability per bit adds the sense offset, the cell's read
+current spread, the replica's spread and a noise term. The noise term is
+taken from .noise of the sense amplifier held at its trip point, integrated
+up to half the inverse of its sensing time. ngspice has no periodic noise
+analysis, so it is an estimate, and with the input pair biased at the
+precharge level it is likely high (24 to 46 mV rms). The worst point of the
+model grid is ss, 1.08 V, -40 C with a differential of 800 mV at sense
+enable, where P_err is 1.5e-30 per bit against the budget of 1e-12.
+
+6. Supply and temperature
+=========================
+
+The access testbench (two writes and four reads, far and near words) was run
+at ss, tt and ff over 1.08, 1.2 and 1.32 V and -40, 27 and 125 C, 27 runs of
+the schematic with the extracted column, by ``make grid`` from commit 762405a
+to commit 445a23e (2026-12-25, 4,743 s of CPU time). Those runs simulated the
+synthesised sequencer, before the flow's routed netlist replaced it. Every
+point read every bit right, and the slowest access was 3.30 ns at ss,
+1.08 V, 125 C.
+
+The finer grid comes from the model. ``make model-grid`` ran the model bench
+at ss, tt and ff over five supplies and five temperatures, 75 points, at
+commit e9e3ba2 (2026-12-26, 4,023 s of CPU time). At every point the model's
+parameters come from block runs at that point, and the model is checked
+against a transient of the extracted column. The model's access time is
+plotted below. Its worst point is 3.07 ns at ss, 1.08 V, 125 C. The model's
+front end is the clock gate and the three word-line delay cells as kit
+cells with estimated loads, and it comes out 0.42 ns below the transistor
+access row of section 4 at that point (3.49 ns). The difference has not been
+traced. The model's dV at sense enable was within 6.2% of the extracted
+column at every point, against 15%.
+
+.. image:: access_grid.png
+
+The bitline differential of a read at tt, 1.2 V, 27 C is shown below, from
+the model and from the extracted column, with the sense enable of each
+marked (``make plots``, commit e9e3ba2).
+
+.. image:: bitline_differential.png
+
+7. Bitcell
+==========
+
+The bitcell starts from the 6T sizing of "Performance Evaluation of 14 nm
+FinFET-Based 6T SRAM Cell Functionality for DC and Transient Circuit
+Analysis" (Section 2 and Table 1): beta 2 between the pull-down and access
+devices and alpha 1 in width between the pull-up and access devices. Planar
+sg13_lv devices change it as given in the table below.
+
+==============  ==============  ====================  ==================================================
+Item            Published cell  Forbit                Reason
+==============  ==============  ====================  ==================================================
+Pull-up length  minimum         0.20 um               Raises the write margin with the word line at
+                                                      0.93 V from 67 to 114 mV at sf, 1.08 V, -40 C,
+                                                      for 10 mV of read SNM
+Pull-up width   alpha 1         alpha 1 (0.20 um)     A narrower sg13_lv PMOS is not weaker, because its
+                                                      current per micron rises by a third at 0.15 um
+Beta            2 in fins       2 in width            Kept, since read SNM under mismatch is 125 mV
+                                                      against a budget of 80 mV
+Access width    2 fins          0.20 um               Set above the 0.15 um minimum by read-current
+                                                      mismatch (7.2% sigma over mean, budget 12%)
+Access body     none (SOI)      body at vss           The raised threshold during a read helps read
+                                                      stability and costs some read current
+==============  ==============  ====================  ==================================================
+
+The pull-down devices are 0.40 um wide and the access devices 0.20 um, all
+NMOS at the minimum length of 0.13 um. The bitcell sizing record gives the
+runs behind each entry.
+
+8. Area
+=======
+
+One column (16 bitcells, the precharge and equalizer, the write driver and
+the sense amplifier) is drawn at a pitch of 3.6 um and a height of 78.47 um,
+282.49 um2, so that 16 copies abut into a core of 4,520 um2. The sequencer
+is placed and routed by the stock flow, where its cells take 1,401 um2 in a
+core of 4,226 um2 (33% utilisation, ``make sequencer``). The macro is
+estimated at about 7,850 um2 with the replica column, the row decoder and the
+output latches, which are not drawn, and the sequencer's cells.
+
+.. image:: column_layout.png
+
+9. Stability and start-up
+=========================
+
+No block of the macro has a feedback amplifier or a self-biased circuit. The
+sense amplifier is a clocked latch, and every bias is a supply rail, so there
+is no loop whose stability or start-up must be shown.
+
+10. Not yet built
+=================
+
+The items below are not part of this revision.
+
+* The VDDA-ready input of the retention revision (design review case DR9),
+  which holds wl_en low until VDDA is within 100 mV of VDD. This revision has
+  no retention mode and ties VDDA to VDD.
+* Layout of the replica column, the row decoder, the output latches and the
+  placement of the routed sequencer beside the array. Only the column is
+  drawn, and the macro's area is an estimate.

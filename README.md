@@ -43,8 +43,8 @@ The bitcell carries over the sizing of "Performance Evaluation of 14 nm
 FinFET-Based 6T SRAM Cell Functionality for DC and Transient Circuit
 Analysis" (Section 2 and Table 1): beta 2 between pull-down and access
 devices and alpha 1 in width between pull-up and access devices. The one
-departure, a pull-up length of 0.20 um, and its reason are given in
-doc/bitcell_sizing.rst.
+departure, a pull-up length of 0.20 um, and its reason are given in the
+bitcell sizing record and the datasheet, section 7.
 
 One column (16 bitcells, the precharge and equalizer, the write driver and the
 sense amplifier) is drawn by layout/column.tcl in Magic from the kit's own
@@ -55,9 +55,10 @@ stacked below the array. Its extracted netlist (capacitance only) stands in
 for the schematic column in every macro testbench, and signoff/column.toml
 holds the drawn column to DRC, LVS, a write and read-back at three corners
 and the project's own measurement of the kit's LU.b and wide-metal spacing
-rules. The macro's area is estimated at about 7,750 um2: 4,520 um2 of drawn
+rules. The macro's area is estimated at about 7,850 um2: 4,520 um2 of drawn
 columns, with the replica column, the row decoder, the output latches and the
-sequencer (1,303 um2 of standard cells in Yosys's count) not drawn yet.
+sequencer (1,401 um2 of standard cells, placed and routed by the stock flow)
+not drawn into the macro yet.
 
 ## 2. Ports
 
@@ -79,69 +80,28 @@ edge of CLK.
 
 ## 3. Results
 
-The table gives each row of the specification with the figure seen and the
-run that made it. Figures are from the CI run of commit d506f7c on 2026-12-25
-(`.ci/run` on a clean clone with an empty HOME, `signoff run` on both
-configurations), unless the row says otherwise. Every macro testbench
-simulates the drawn column as extracted by Magic (capacitance only), with
-every other block on its schematic; signoff's table labels these rows "met on
-the schematic", because the other blocks are, while each run's cells.spice
-holds the column as extracted. The verdict was SIGNOFF PASS for
-signoff/column.toml and SIGNOFF OPEN for signoff/forbit.toml, with every
-failing row in signoff/pending.
+The datasheet (doc/datasheet.rst) gives every row of the specification with
+its limit, figure, corner, run and source, together with the timing, the
+margins under mismatch, the supply-temperature grids and the area. Its
+figures are from the CI run of commit 8fb0dc2 on 2026-12-26 (`.ci/run` on a
+clean clone with an empty HOME, `signoff run` on both configurations), unless
+a row says otherwise. The verdict was SIGNOFF PASS for signoff/column.toml
+and SIGNOFF PASS for signoff/forbit.toml.
 
-The whole CI took 1,209 s (20 minutes) on 8 cores and 7,781 s of CPU time
-(129.7 minutes, user plus sys), within its 30-minute aim and the 150-minute
-CPU budget. One 64-cycle march took about 14 minutes of CPU at tt and at ss
-(`signoff sim signoff/forbit.toml macro`, commit ed6fc74), where the first
-cut took 33.
+The whole CI took 2,018 s (34 minutes) on 8 cores and 12,742 s (212 minutes) of CPU time (user plus
+sys), against the architecture's 150 CPU-minutes and CI's 30-minute aim.
+Neither is met, and the CPU time stands in signoff/pending with its figures. The CI run of the commit
+before (1664276, with the sequencer's clock tree on CLK) took 11,776 s of CPU
+(196 minutes) and 1,825 s on 8 cores, and missed standby_current with
+12.42 uA. Each 64-cycle march with the routed sequencer takes about 24 CPU
+minutes at reltol 1e-3, where it took 14 with the synthesised sequencer at
+2e-3 (see the notes on the march timestep and on the address check).
 
-| Row | Limit | Where | Figure | Status |
-|---|---|---|---|---|
-| function_typical | 0 bits read wrong | tt | 0 bits | met |
-| function | 0 bits read wrong | tt, ss, ff, sf, fs | 0 bits at each of the five corners, Q sampled 6 ns after each edge | met |
-| access_time | at most 6 ns | ss, 1.08 V, -40 and 125 C | 3.30 ns (3.14 at -40 C) | met |
-| read_snm | at least 50 mV, mean - 3 sigma of 30 samples | all corners, 1.08 V, 125 C | 125.2 mV at ff (worst) | met |
-| write_margin | at least 200 mV | all corners, 1.32 V, -40 C | 399.7 mV at sf (worst) | met |
-| far_end_write | the far-end cell writes | ss, 1.08 V, -40 C | written = 1, driven by the sequencer, with tau_ns = 5.048 | met |
-| active_power | at most 300 uW | tt, 50 MHz | 165.1 uW, every write flipping its word | met |
-| standby_current | at most 10 uA | ff, 1.32 V, 125 C | 8.38 uA (VDD 7.23, VDDA 1.16; 6.73 with CLK stopped) | met |
-| model_agreement | within 15 % | every corner | none: the model is not built | open |
-| sequencer_bench | 0 failures | RTL | none: the bench around the model is not built | open |
-| sequencer_reset | 0 unknown outputs | RTL, Icarus | 0 bits | met |
-| sequencer_routing, _setup, _hold | 0 violations, slack at least 0 | flow corners | none: the flow is not built | open |
-| retention_voltage (stretch) | at most 600 mV, mean + 3 sigma of 30 samples | tt, 125 C | 149.0 mV | met |
-| read_error_probability (stretch) | below 1e-9 per bit | worst corner | none: the model is not built | open |
-| column_area (stretch) | reported | drawn column | 282.49 um2 (3.6 by 78.47 um) | reported |
-
-The project's own rows, from the same run, are listed below.
-
-| Row | Bound | Where | Figure |
-|---|---|---|---|
-| standby_exit_and_reset | 0 bits read wrong | tt | 0 bits |
-| sequencer_ordering | 0 outputs at a wrong level | RTL, Icarus | 0 |
-| precharge_window | at least 3 ns | ss, 1.08 V, 125 C, 50% duty | 7.36 ns |
-| address_setup | at least 0.2 ns | ff, ss | 0.27 ns at ff |
-| reads_at_60_percent_duty, cells_kept_at_60_percent_duty | 0 bits | ss, 1.08 V, 125 C, CLK high 12 ns | 0 bits read wrong, 0 cells changed |
-| decoder_one_hot | 0 cycles wrong | all corners | 0 |
-| column_read_write | 0 errors | all corners | 0 |
-| replica_differential | at least 170 mV | all corners | 266.7 mV at sf (worst) |
-| sense_offset_sigma | at most 15 mV, sigma of 30 samples | tt, ss, fs | 10.72 mV at fs (worst) |
-| cell_read_current | at least 15 uA | ss, -40 C | 32.8 uA |
-| hold_snm, write_snm (stretch) | reported | all corners | 387.2 and 451.5 mV (least) |
-| column: column_read_write | 0 bits | tt, ss cold, ff hot | 0 |
-| column: lu_b, wide_metal | 0 violations | drawn column | 0 and 0 |
-| column: bitline_wire_balance (stretch) | reported | drawn column | 0.65 % between bl and blb |
-
-The runs support a clock high time of 10 ns (every run) and a low time of
-8 ns: with CLK high for 12 ns at ss, 1.08 V, 125 C the macro read every word
-and changed no cell. The planted faults were caught in the same run: the
-swapped sense outputs by access_time, sense enable on writes by
-sequencer_ordering, and a bitline via left out at the sense amplifier by the
-column's LVS. The corner crossings, the 40-seed margin sweep and the
-supply-temperature grid of the access time are recorded in
-doc/corner_crossings.rst, doc/margin_sweep.rst and doc/grid.rst. The review
-runs are listed in doc/design_review.rst.
+The planted faults were caught in the same run: the swapped sense outputs by
+access_time, sense enable on writes by sequencer_ordering, the clock gate on
+the registered enable by sequencer_bench, the replica bitline's wire typed
+ten times too large by the model's replica_crossing, and a bitline via left
+out at the sense amplifier by the column's LVS.
 
 ## 4. Use
 
