@@ -80,7 +80,7 @@ edge of CLK.
 
 ## 3. Results
 
-The datasheet (doc/datasheet.rst) gives every row of the specification with
+The datasheet in doc/ gives every row of the specification with
 its limit, figure, corner, run and source, together with the timing, the
 margins under mismatch, the supply-temperature grids and the area. Its
 figures are from the CI run of commit 8fb0dc2 on 2026-12-26 (`.ci/run` on a
