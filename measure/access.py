@@ -9,6 +9,11 @@ direction before the next clock edge is not valid within its cycle: its delay
 is taken as the whole window from the clock edge to the next one, a lower
 bound of its access time, and it is counted in late_bits. A wrong word thus
 gives a figure that fails the limit; a missing clock edge gives none.
+
+The sense path is judged on every read: the delay from the replica
+detector's output (rbl_done) to sense enable (sae), both at 50%, and the
+bitline differential of every column at that moment, signed so that a pair
+discharged the wrong way counts as negative.
 """
 
 import argparse
@@ -44,10 +49,35 @@ def access_delays(vectors, cycles, supply):
     return delays, late
 
 
+def sense_points(vectors, cycles, supply):
+    """(delays from rbl_done to sae, least and greatest differentials at sae) over the reads."""
+    times = readback.column(vectors, "time")
+    detector = readback.column(vectors, "xdut.rbl_done")
+    enable = readback.column(vectors, "xdut.sae")
+    half = supply / 2
+    delays, least, greatest = [], [], []
+    for index, _, expect in stimulus.read_checks(cycles):
+        start, stop = stimulus.edge_time(index), stimulus.edge_time(index + 1)
+        t_detector = first_crossing(times, detector, half, RISE, start, stop)
+        t_sae = first_crossing(times, enable, half, RISE, start, stop)
+        delays.append(t_sae - t_detector)
+        differentials = []
+        for bit in range(stimulus.BITS):
+            bl = np.interp(t_sae, times, readback.column(vectors, f"xdut.bl{bit}"))
+            blb = np.interp(t_sae, times, readback.column(vectors, f"xdut.blb{bit}"))
+            differentials.append(bl - blb if (expect >> bit) & 1 else blb - bl)
+        least.append(min(differentials))
+        greatest.append(max(differentials))
+    if not delays:
+        raise EdgeError("the sequence has no read")
+    return delays, min(least), max(greatest)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--outputs", default=readback.run_file("readback.txt"))
     parser.add_argument("--cells", default=readback.run_file("cells.txt"))
+    parser.add_argument("--sense", default=readback.run_file("sense.txt"))
     args = parser.parse_args(argv)
     cycles = stimulus.access()
     try:
@@ -57,6 +87,8 @@ def main(argv=None):
         errors, _ = readback.read_errors(vectors, stimulus.read_checks(cycles), supply)
         delays, late = access_delays(vectors, cycles, supply)
         tacc = worst_delay(delays)
+        sense_delays, dv_least, dv_greatest = sense_points(readback.load(args.sense), cycles, supply)
+        t_sae = worst_delay(sense_delays)
     except (readback.ReadbackError, EdgeError) as error:
         print(f"access failed: {error}", file=sys.stderr)
         return 1
@@ -64,6 +96,9 @@ def main(argv=None):
     print(f"timed_bits = {len(delays)}")
     print(f"late_bits = {late}")
     print(f"tacc_ns = {tacc * 1e9:.4f}")
+    print(f"t_sae_after_detector_ns = {t_sae * 1e9:.4f}")
+    print(f"dv_at_sae_mv = {dv_least * 1e3:.2f}")
+    print(f"dv_at_sae_max_mv = {dv_greatest * 1e3:.2f}")
     return 0
 
 

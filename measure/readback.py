@@ -23,6 +23,9 @@ from measure import stimulus
 
 LOW, HIGH = 0.2, 0.8
 
+# node q of bitcell k of column b, hierarchical or flattened by extraction
+CELL = re.compile(r"xcol(\d+)\.xcell(\d+)[._]q\)?$")
+
 
 class ReadbackError(Exception):
     pass
@@ -85,9 +88,10 @@ def read_errors(vectors, checks, supply):
 def midrail_nodes(vectors, time, supply):
     """Storage nodes between 0.2 and 0.8 of the supply at one time.
 
-    Every hierarchical vector of the file (a name with a dot) is a storage node.
+    A storage node is a vector named like node q of a bitcell of a column;
+    bitlines and other saved nodes are left out.
     """
-    names = [name for name in vectors if "." in name]
+    names = [name for name in vectors if CELL.search(name)]
     if not names:
         raise ReadbackError("no storage node was saved")
     return [name for name in names if LOW < sample(vectors, name, time) / supply < HIGH]
@@ -105,9 +109,6 @@ def window_opens(sequence, cycles):
     if sequence == "standby":
         return stimulus.standby_windows(cycles)[0][0]
     raise ReadbackError(f"sequence {sequence} has neither a read nor a window")
-
-
-CELL = re.compile(r"xcol(\d+)\.xcell(\d+)[._]q\)?$")
 
 
 def cell_errors(vectors, cycles, time, supply):

@@ -73,8 +73,13 @@ def march():
     return cycles
 
 
+SOLID = (1 << BITS) - 1
+
+
 def access():
-    """Far and near words with every output bit toggling on each read."""
+    """Far and near words with every output bit toggling on each read, then
+    solid words read right after a write of their complement, with D held at
+    that complement through the read."""
     far, near = WORDS - 1, 0
     return [
         Cycle(1, 1, far, pattern(1)),
@@ -83,6 +88,11 @@ def access():
         Cycle(1, 0, near, 0, pattern(0)),
         Cycle(1, 0, far, 0, pattern(1)),
         Cycle(1, 0, near, 0, pattern(0)),
+        Cycle(1, 1, 8, SOLID),
+        Cycle(1, 1, 7, 0),
+        Cycle(1, 0, 8, 0, SOLID),
+        Cycle(1, 1, 9, SOLID),
+        Cycle(1, 0, 7, SOLID, 0),
     ]
 
 

@@ -9,13 +9,12 @@ module sequencer (
     input  logic        WE,
     input  logic [3:0]  A,
     input  logic [15:0] D,
-    input  logic        rbl_done,
     output logic [3:0]  a_q,
     output logic [15:0] d_q,
     output logic        wl_en,
     output logic        pre_n,
     output logic        we_en,
-    output logic        sae
+    output logic        read_window
 );
 
     // Precharge starts this many delay cells after wl_en falls, enough for
@@ -41,7 +40,7 @@ module sequencer (
     // -------------------------------------------------------------------------
     // Reset
     // -------------------------------------------------------------------------
-    // RST_N takes wl_en, we_en and sae down at once. The registers, en_q
+    // RST_N takes wl_en, we_en and read_window down at once. The registers, en_q
     // among them, clear on a delayed copy after the word line has fallen, so
     // the address and data never move under an open word line and precharge
     // does not start early. Release goes straight through. A reset pulse
@@ -84,13 +83,19 @@ module sequencer (
             a_q <= A;
 
     always_ff @(posedge register_clock or negedge rst_late_n)
-        if (!rst_late_n) begin
+        if (!rst_late_n)
             we_q <= 1'b0;
-            d_q  <= '0;
-        end else begin
+        else
             we_q <= WE;
-            d_q  <= D;
-        end
+
+    // D is taken on writes only. Loaded on a read, d and d_n at the write
+    // drivers moved after precharge had let go of the bitlines and pushed
+    // them by up to 63 mV in the direction of D.
+    always_ff @(posedge register_clock or negedge rst_late_n)
+        if (!rst_late_n)
+            d_q <= '0;
+        else if (WE)
+            d_q <= D;
 
     // -------------------------------------------------------------------------
     // Word-line phase
@@ -127,9 +132,11 @@ module sequencer (
     sg13g2_or2_1  u_write_window (.X(write_window), .A(wl_phase), .B(gap[GAP_CELLS]));
     sg13g2_and4_1 u_we_en (.X(we_en), .A(write_window), .B(we_q), .C(en_q), .D(RST_N));
 
-    // sense enable, reads only, ends with the word line
-    sg13g2_nor2b_1 u_read (.Y(read_q), .A(we_q), .B_N(en_q));
-    sg13g2_and4_1  u_sae  (.X(sae), .A(rbl_done), .B(wl_phase), .C(read_q), .D(RST_N));
+    // read window, reads only, ends with the word line. It opens the sense
+    // enable gate beside the replica detector ahead of the word line, so
+    // the replica alone decides when the sense amplifiers fire.
+    sg13g2_nor2b_1 u_read        (.Y(read_q), .A(we_q), .B_N(en_q));
+    sg13g2_and3_1  u_read_window (.X(read_window), .A(wl_phase), .B(read_q), .C(RST_N));
 
     // precharge, off from the clock edge until the gap has run out
     sg13g2_or2_1  u_bitline_window (.X(bitline_window), .A(gclk), .B(gap[GAP_CELLS]));

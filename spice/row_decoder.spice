@@ -37,8 +37,7 @@ xrow_replica vdd vdd wl_en rwl vdd vss row_driver
 * ----------------------------------------------------------------------------
 * The drawn columns carry the word lines across the array, so only the few um
 * of Metal3 from each driver to the first column are estimated here, at
-* 0.2 fF/um. rwl runs the length of a word line to the replica column at the
-* far end, then down its four active cells.
+* 0.2 fF/um. The replica column carries the rest of rwl.
 
 cwl0   wl0   vss 1f
 cwl1   wl1   vss 1f
@@ -56,7 +55,7 @@ cwl12  wl12  vss 1f
 cwl13  wl13  vss 1f
 cwl14  wl14  vss 1f
 cwl15  wl15  vss 1f
-crwl   rwl   vss 10f
+crwl   rwl   vss 1f
 
 * predecode lines and wl_en, one decoder height each
 clow0  low0  vss 8f

@@ -113,8 +113,26 @@ def test_midrail_storage_node_is_found(tmp_path):
     grid = np.linspace(0, 1e-7, 11)
     data = np.column_stack([grid, np.full_like(grid, SUPPLY), np.full_like(grid, SUPPLY),
                             np.full_like(grid, 0.55 * SUPPLY)])
-    np.savetxt(path, data, header="time v(vdda) x.c0.q x.c1.q", comments="")
-    assert readback.midrail_nodes(readback.load(path), 5e-8, SUPPLY) == ["x.c1.q"]
+    np.savetxt(path, data, header="time v(vdda) xdut.xcol0.xcell0_q xdut.xcol0.xcell1_q", comments="")
+    assert readback.midrail_nodes(readback.load(path), 5e-8, SUPPLY) == ["xdut.xcol0.xcell1_q"]
+
+
+def test_midrail_bitline_is_no_storage_node(tmp_path):
+    path = tmp_path / "cells.txt"
+    grid = np.linspace(0, 1e-7, 11)
+    data = np.column_stack([grid, np.full_like(grid, SUPPLY), np.full_like(grid, SUPPLY),
+                            np.full_like(grid, 0.5 * SUPPLY)])
+    np.savetxt(path, data, header="time v(vdda) xdut.xcol3.xcell2_q xdut.bl3", comments="")
+    assert readback.midrail_nodes(readback.load(path), 5e-8, SUPPLY) == []
+
+
+def test_no_storage_node_fails(tmp_path):
+    path = tmp_path / "cells.txt"
+    grid = np.linspace(0, 1e-7, 11)
+    data = np.column_stack([grid, np.full_like(grid, SUPPLY), np.full_like(grid, SUPPLY)])
+    np.savetxt(path, data, header="time v(vdda) xdut.bl3", comments="")
+    with pytest.raises(readback.ReadbackError):
+        readback.midrail_nodes(readback.load(path), 5e-8, SUPPLY)
 
 
 def test_missing_file_fails(tmp_path):
