@@ -70,8 +70,12 @@ $(SEQ_SYN): build/sequencer/sequencer.v scripts/netlist_spice.py scripts/write_s
 
 # the macro benches simulate the routed netlist, clock tree included; its
 # ports are put back in the order of the RTL
+# Each net gets the wire capacitance of the flow's SPEF. The SPEF is written
+# by the same flow run as the netlist and has no rule of its own, so it is
+# left out of the prerequisites, and the script fails when it is missing.
 $(SEQ_NET): $(FLOW_NET) build/sequencer/sequencer.v scripts/netlist_spice.py scripts/write_spice.tcl
-	$(PYTHON) scripts/netlist_spice.py --ports-like build/sequencer/sequencer.v $< $@
+	$(PYTHON) scripts/netlist_spice.py --ports-like build/sequencer/sequencer.v \
+	  --spef $(dir $(FLOW_NET))6_final.spef $< $@
 
 # -----------------------------------------------------------------------------
 # Sequencer flow: the stock OpenROAD flow at the slow and fast corners

@@ -13,6 +13,66 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from measure.stimulus import BITS, WORDS, power_up  # noqa: E402
 
 
+# -----------------------------------------------------------------------------
+# Estimated wire
+# -----------------------------------------------------------------------------
+# Lengths in um follow the floorplan of the drawn array, with column 0 next to
+# the row decoder and the sequencer's right edge on the core's left edge. The
+# y figures are those of layout/column.tcl, whose array ends at y = 0.
+WIRE_PER_UM   = 0.2                       # fF/um, Metal2 and Metal3
+PITCH         = 3.6                       # column pitch
+COLUMN_FOOT   = -(78.47 - WORDS * 2.95)   # lower edge of the drawn column, -31.27
+SAE_TRACK     = -8.18                     # sae across the column, Metal3
+D_STRAP_X     = 2.3                       # d on Metal4, from D_STRAP_FOOT up
+D_STRAP_FOOT  = -29.4
+SENSE_OUTPUT  = -21.98                    # out and outb, second inverter stage
+LATCH_INPUT   = 3.78 / 2                  # half a kit cell row into the latch
+SEQUENCER_JOG = 2.0                       # sequencer pin to the bus
+
+# The decoder is not drawn, so a_q is taken as a 20 um run up into the
+# predecoders at its foot and across them.
+ADDRESS_RUN   = 20.0
+
+
+def wire_estimates():
+    """Node, length in um and group of every estimated wire."""
+    to_latch = SENSE_OUTPUT - COLUMN_FOOT + LATCH_INPUT
+    wires = [("read_window", BITS * PITCH + PITCH / 2 + SAE_TRACK - COLUMN_FOOT, "read")]
+    wires += [(f"a_q{bit}", ADDRESS_RUN, "address") for bit in range(4)]
+    wires += [(f"d_q{bit}", SEQUENCER_JOG + bit * PITCH + D_STRAP_X + D_STRAP_FOOT - COLUMN_FOOT, "data")
+              for bit in range(BITS)]
+    for bit in range(BITS):
+        wires += [(f"out{bit}", to_latch, "sense"), (f"outb{bit}", to_latch, "sense")]
+    return [(node, round(length, 2), group) for node, length, group in wires]
+
+
+def estimated_wire():
+    titles = {
+        "read": "read window, along the latch row and up the replica column to the sae driver",
+        "address": "address bus, up into the predecoders at the foot of the row decoder",
+        "data": "data bus, along the latch row and up to each column's d strap",
+        "sense": "sense outputs, down from the second inverter stage into the output latch",
+    }
+    lines = [
+        "* " + "-" * 76,
+        "* Estimated wire",
+        "* " + "-" * 76,
+        "* No extraction covers these wires until the array is drawn. Lengths follow",
+        "* the floorplan of the drawn array, with column 0 next to the row decoder",
+        "* and the sequencer's right edge on the core's left edge, at "
+        f"{WIRE_PER_UM:g} fF/um as",
+        "* in the row decoder's estimates.",
+    ]
+    group = None
+    for node, length, kind in wire_estimates():
+        if kind != group:
+            lines += ["", f"* {titles[kind]}"]
+            group = kind
+        capacitance = f"{round(length * WIRE_PER_UM, 2):g}f"
+        lines.append(f"cwire_{node:<12} {node:<12} VSS {capacitance:<7} $ {length:g} um at {WIRE_PER_UM:g} fF/um")
+    return lines
+
+
 def bus(name, width):
     return " ".join(f"{name}{index}" for index in range(width))
 
@@ -52,6 +112,7 @@ def netlist():
     lines.append("")
     for bit in range(BITS):
         lines.append(f"xlat{bit} outb{bit} out{bit} Q{bit} VDD VSS dout_latch")
+    lines += [""] + estimated_wire()
     lines += ["", ".ends forbit", ""]
     return "\n".join(lines)
 

@@ -15,13 +15,18 @@ CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "scripts" / "netlist_spice.py"
 KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
+FLOW_SPEF = ROOT / "build" / "flow" / "results" / "ihp-sg13g2" / "sequencer" / "base" / "6_final.spef"
+
 SEQUENCER_PORTS = (
     "CLK RST_N EN WE A.0 A.1 A.2 A.3 "
     + " ".join(f"D.{bit}" for bit in range(16))
-    + " rbl_done a_q.0 a_q.1 a_q.2 a_q.3 "
+    + " a_q.0 a_q.1 a_q.2 a_q.3 "
     + " ".join(f"d_q.{bit}" for bit in range(16))
-    + " wl_en pre_n we_en sae VDD VSS"
+    + " wl_en pre_n we_en read_window VDD VSS"
 )
+
+# the routed case with the known totals of spef_small.spef, in fF
+SMALL_LOADS = {"A.0": 1.5, "core.n1": 4.2, "core.gap_0_": 3.3, "Y.1": 0.7, "W": 0.9}
 
 
 def convert(case, tmp_path, *options):
@@ -34,6 +39,33 @@ def convert(case, tmp_path, *options):
 
 def body(path):
     return [line for line in path.read_text().splitlines() if line and not line.startswith("*")]
+
+
+def routed(spef, tmp_path):
+    return convert("gates_routed.v", tmp_path, "--ports-like", str(CASES / "gates_small.v"),
+                   "--spef", str(spef))
+
+
+def wire_loads(path):
+    """Node and value in fF of every wire capacitor of a netlist."""
+    loads = {}
+    for line in body(path):
+        if line.startswith("C"):
+            name, node, ground, value = line.split()
+            assert (name, ground) == (f"Cwire_{node}", "VSS"), line
+            assert value.endswith("f"), line
+            assert node not in loads, line
+            loads[node] = float(value[:-1])
+    return loads
+
+
+def spef_totals(path):
+    """Count and sum in fF of the *D_NET totals, read apart from the script."""
+    text = path.read_text()
+    value, unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(PF|FF)\s*$", text, re.M).groups()
+    scale = float(value) * (1000.0 if unit == "PF" else 1.0)
+    totals = [float(total) * scale for total in re.findall(r"^\*D_NET\s+\S+\s+(\S+)", text, re.M)]
+    return len(totals), sum(totals)
 
 
 def kit_pins(cell):
@@ -87,6 +119,85 @@ def test_sorted_ports_follow_reference(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# Extracted wire load
+# -----------------------------------------------------------------------------
+
+def test_wire_load_known_totals(tmp_path):
+    result, output = routed(CASES / "spef_small.spef", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert wire_loads(output) == SMALL_LOADS
+    assert "Cwire_core.n1 core.n1 VSS 4.2f" in body(output)
+
+
+def test_escaped_name_is_one_net(tmp_path):
+    result, output = routed(CASES / "spef_small.spef", tmp_path)
+    assert result.returncode == 0, result.stderr
+    cells = [line.split() for line in body(output) if line.startswith("X")]
+    buffer = [words for words in cells if words[-1] == "sg13g2_buf_1"]
+    flop = [words for words in cells if words[-1] == "sg13g2_dfrbp_1" and words[1] == "Y.1"]
+    assert buffer[0][1] == "core.gap_0_" and flop[0][4] == "core.gap_0_"
+    assert wire_loads(output)["core.gap_0_"] == 3.3
+
+
+def test_units_of_the_header(tmp_path):
+    picofarads, _ = routed(CASES / "spef_small.spef", tmp_path / "pf")
+    femtofarads, _ = routed(CASES / "spef_small_ff.spef", tmp_path / "ff")
+    assert picofarads.returncode == 0 and femtofarads.returncode == 0
+    assert wire_loads(tmp_path / "pf" / "out.spice") == wire_loads(tmp_path / "ff" / "out.spice") == SMALL_LOADS
+
+
+def test_wire_load_counts_match_the_spef(tmp_path):
+    result, output = routed(CASES / "spef_small.spef", tmp_path)
+    assert result.returncode == 0, result.stderr
+    count, total = spef_totals(CASES / "spef_small.spef")
+    loads = wire_loads(output)
+    assert (len(loads), count) == (5, 5)
+    assert sum(loads.values()) == pytest.approx(total, abs=1e-9) == pytest.approx(10.6)
+
+
+def test_cells_unchanged_by_wire_load(tmp_path):
+    plain, _ = convert("gates_routed.v", tmp_path / "plain", "--ports-like", str(CASES / "gates_small.v"))
+    loaded, _ = routed(CASES / "spef_small.spef", tmp_path / "loaded")
+    assert plain.returncode == 0 and loaded.returncode == 0
+    cells = [[line for line in body(tmp_path / name / "out.spice") if not line.startswith("C")]
+             for name in ("plain", "loaded")]
+    assert cells[0] == cells[1]
+    assert not wire_loads(tmp_path / "plain" / "out.spice")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("spef_missing_net.spef", "net n7 of"),
+    ("spef_unescaped.spef", "net gap[0] of"),
+    ("spef_garbled.spef", "*D_NET inside net n1"),
+    ("no_such.spef", "no SPEF"),
+])
+def test_bad_spef_fails(tmp_path, case, message):
+    result, output = routed(CASES / case, tmp_path)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: "", "is not a SPEF file"),
+    (lambda text: text[:text.index("*RES", text.index("*D_NET *7"))], "ends inside net n1"),
+    (lambda text: text.replace("*D_NET *7 0.0042", "*D_NET *7 0.0084"), "not to its total 0.0084"),
+    (lambda text: text.replace("*D_NET *7 0.0042", "*D_NET *7 4.2e-3x"), "4.2e-3x is not a capacitance"),
+    (lambda text: text.replace("*C_UNIT 1 PF", "*C_UNIT 1 PICO"), "malformed *C_UNIT"),
+    (lambda text: text.replace("*C_UNIT 1 PF\n", ""), "*D_NET before *C_UNIT"),
+    (lambda text: text.replace("*D_NET *7", "*D_NET *70"), "*70 is not in the name map"),
+    (lambda text: text.replace('*DESIGN "small"', '*DESIGN "other"'), "of design other, not small"),
+])
+def test_damaged_spef_fails(tmp_path, edit, message):
+    damaged = tmp_path / "damaged.spef"
+    damaged.write_text(edit((CASES / "spef_small.spef").read_text()))
+    result, output = routed(damaged, tmp_path)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()
+
+
+# -----------------------------------------------------------------------------
 # Sequencer netlists
 # -----------------------------------------------------------------------------
 
@@ -105,6 +216,15 @@ def test_sequencer_netlists(name):
             nodes = dict(zip(pins, words[1:-1]))
             assert len(words) - 2 == len(pins), line
             assert (nodes["VDD"], nodes["VSS"]) == ("VDD", "VSS"), line
+
+
+def test_routed_sequencer_carries_the_spef():
+    subprocess.run(["make", "-s", "sequencer"], cwd=ROOT, check=True)
+    count, total = spef_totals(FLOW_SPEF)
+    loads = wire_loads(ROOT / "build" / "sequencer" / "sequencer_routed.spice")
+    assert len(loads) == count > 0
+    assert sum(loads.values()) == pytest.approx(total, abs=1e-6)
+    assert not wire_loads(ROOT / "build" / "sequencer" / "sequencer_synth.spice")
 
 
 def test_routed_sequencer_keeps_kit_cells():
