@@ -8,7 +8,7 @@ import random
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import Event, FallingEdge, First, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from model.read_path import replica_delay_s
@@ -30,15 +30,17 @@ WEIGHTS = {"read": 40, "write": 40, "standby": 15, "reset": 5}
 CELL_CURRENT_A    = 60.03e-6   # cell_current bench at tt, icell_ua
 RBL_CAPACITANCE_F = 30e-15     # architecture, section 5, bitline capacitance
 VDD_V             = 1.2        # tt supply
-TRIP_V            = 0.226      # replica bench at tt, VDD less rbl_swing_mv at rbl_done
-REPLICA_DELAY_NS  = 1e9 * replica_delay_s(CELL_CURRENT_A, RBL_CAPACITANCE_F, VDD_V, TRIP_V)
+TRIP_V            = 0.157      # replica bench at tt, VDD less rbl_swing_mv at rbl_done
+REPLICA_CELLS     = 12         # active cells of spice/replica_column.spice
+REPLICA_DELAY_NS  = 1e9 * replica_delay_s(CELL_CURRENT_A, RBL_CAPACITANCE_F, VDD_V, TRIP_V,
+                                          REPLICA_CELLS)
 
 # The replica bitline recovery is not modelled. It is given the 1 ns that the
 # directed testbench uses, well inside the 10 ns low phase.
 RBL_RECOVERY_NS = 1.0
 
-OUTPUTS = ("wl_en", "pre_n", "we_en", "sae", "a_q", "d_q")
-WATCHED = ("CLK", "RST_N", "rbl_done") + OUTPUTS
+OUTPUTS = ("wl_en", "pre_n", "we_en", "read_window", "a_q", "d_q")
+WATCHED = ("CLK", "RST_N") + OUTPUTS
 INPUTS  = ("EN", "WE", "A", "D")
 
 
@@ -79,7 +81,8 @@ class Scoreboard:
             if after["EN"]:
                 self.we_q = after["WE"]
                 self.a_q = after["A"]
-                self.d_q = after["D"]
+                if after["WE"]:
+                    self.d_q = after["D"]
 
         if after["we_en"] and not before["we_en"]:
             self.write_enables += 1
@@ -117,9 +120,10 @@ class Scoreboard:
             self.expect("we_en held", not after["pre_n"] or not after["RST_N"], now,
                         "fell before precharge started")
 
-        # sense enable on reads once the replica has fired, never into precharge
-        self.expect("sae", after["sae"] == (read and after["rbl_done"]), now,
-                    f"= {after['sae']}, expected {int(read and after['rbl_done'])}")
+        # read window on reads only; sense enable, as the driver beside the
+        # replica makes it, once the replica has fired and never into precharge
+        self.expect("read_window", after["read_window"] == read, now,
+                    f"= {after['read_window']}, expected {int(read)}")
         self.expect("sae against pre_n", not (after["sae"] and not after["pre_n"]), now,
                     "high with precharge on")
 
@@ -129,8 +133,8 @@ class Scoreboard:
 
         # reset
         if not after["RST_N"]:
-            self.expect("reset", not (after["wl_en"] or after["we_en"] or after["sae"]),
-                        now, "left a word line, write enable or sense enable high")
+            self.expect("reset", not (after["wl_en"] or after["we_en"] or after["read_window"]),
+                        now, "left a word line, write enable or read window high")
 
 
 # -----------------------------------------------------------------------------
@@ -144,35 +148,52 @@ def level(handle):
     return int(value)
 
 
-def snapshot(dut):
-    return {name: level(getattr(dut, name)) for name in WATCHED + INPUTS}
+class ReplicaColumn:
+    """Detector output of the replica column, and the event of its change."""
+
+    def __init__(self):
+        self.done = 0
+        self.changed = Event()
+
+    def set(self, level):
+        self.done = level
+        self.changed.set()
 
 
-async def monitor(dut, scoreboard):
+def snapshot(dut, replica):
+    levels = {name: level(getattr(dut, name)) for name in WATCHED + INPUTS}
+    levels["rbl_done"] = replica.done
+    window = levels["read_window"]
+    levels["sae"] = None if window is None else window & replica.done
+    return levels
+
+
+async def monitor(dut, scoreboard, replica):
     triggers = [getattr(dut, name).value_change for name in WATCHED]
     await ReadOnly()
-    before = snapshot(dut)
+    before = snapshot(dut, replica)
     while True:
-        await First(*triggers)
+        replica.changed.clear()
+        await First(*triggers, replica.changed.wait())
         await ReadOnly()
-        after = snapshot(dut)
+        after = snapshot(dut, replica)
         scoreboard.step(before, after, get_sim_time("ps"))
         before = after
 
 
-async def replica_column(dut):
+async def replica_column(dut, replica):
     while True:
         await RisingEdge(dut.wl_en)
         fired = await First(Timer(REPLICA_DELAY_NS, unit="ns", round_mode="round"),
                             FallingEdge(dut.wl_en))
         if isinstance(fired, Timer):
-            dut.rbl_done.value = 1
+            replica.set(1)
 
         # the bitline recovers once precharge is on
         if dut.pre_n.value == 1:
             await FallingEdge(dut.pre_n)
         await Timer(RBL_RECOVERY_NS, unit="ns")
-        dut.rbl_done.value = 0
+        replica.set(0)
 
 
 # -----------------------------------------------------------------------------
@@ -211,9 +232,9 @@ async def random_cycles(dut):
     dut.WE.value = 0
     dut.A.value = 0
     dut.D.value = 0
-    dut.rbl_done.value = 0
-    cocotb.start_soon(monitor(dut, scoreboard))
-    cocotb.start_soon(replica_column(dut))
+    replica = ReplicaColumn()
+    cocotb.start_soon(monitor(dut, scoreboard, replica))
+    cocotb.start_soon(replica_column(dut, replica))
     Clock(dut.CLK, PERIOD_NS, unit="ns").start(start_high=False)
     await Timer(3 * PERIOD_NS + 3, unit="ns")
     dut.RST_N.value = 1

@@ -16,14 +16,13 @@ module sequencer_tb;
     logic        WE       = 1'b0;
     logic [3:0]  A        = '0;
     logic [15:0] D        = '0;
-    logic        rbl_done = 1'b0;
 
     wire  [3:0]  a_q;
     wire  [15:0] d_q;
     wire         wl_en;
     wire         pre_n;
     wire         we_en;
-    wire         sae;
+    wire         read_window;
 
     int checks   = 0;
     int failures = 0;
@@ -34,15 +33,11 @@ module sequencer_tb;
 
     sequencer dut (
         .CLK(CLK), .RST_N(RST_N), .EN(EN), .WE(WE), .A(A), .D(D),
-        .rbl_done(rbl_done), .a_q(a_q), .d_q(d_q),
-        .wl_en(wl_en), .pre_n(pre_n), .we_en(we_en), .sae(sae)
+        .a_q(a_q), .d_q(d_q),
+        .wl_en(wl_en), .pre_n(pre_n), .we_en(we_en), .read_window(read_window)
     );
 
     always #(PERIOD / 2) CLK = ~CLK;
-
-    // replica column stand-in, slow to recover
-    always @(posedge wl_en) rbl_done <= #1 1'b1;
-    always @(negedge pre_n) rbl_done <= #1 1'b0;
 
     // -------------------------------------------------------------------------
     // Checks
@@ -74,7 +69,7 @@ module sequencer_tb;
     task automatic expect_idle();
         expect_bit("wl_en", wl_en, 1'b0);
         expect_bit("we_en", we_en, 1'b0);
-        expect_bit("sae",   sae,   1'b0);
+        expect_bit("read_window", read_window, 1'b0);
         expect_bit("pre_n", pre_n, 1'b0);
     endtask
 
@@ -93,8 +88,9 @@ module sequencer_tb;
 
     // One clock cycle. Inputs change in the low phase, the word-line phase is
     // checked 5 ns after the rising edge and the precharge phase 5 ns after
-    // the falling edge. The check 0.5 ns after the falling edge sees sae end
-    // with the word line while rbl_done is still high.
+    // the falling edge. The check 0.5 ns after the falling edge sees the read
+    // window end with the word line, ahead of precharge. d_q holds the last
+    // written word through reads and standby.
     task automatic cycle(input logic enable, input logic write,
                          input logic [3:0] address, input logic [15:0] data);
         EN = enable;
@@ -102,20 +98,20 @@ module sequencer_tb;
         A  = address;
         D  = data;
         @(posedge CLK);
-        if (enable) begin
+        if (enable)
             held_address = address;
-            held_data    = data;
-        end
+        if (enable && write)
+            held_data = data;
         #5;
         expect_bit("wl_en", wl_en, enable);
         expect_bit("pre_n", pre_n, enable);
         expect_bit("we_en", we_en, enable && write);
-        expect_bit("sae",   sae,   enable && !write);
+        expect_bit("read_window", read_window, enable && !write);
         expect_registers(held_address, held_data);
         @(negedge CLK);
         #0.5;
         expect_bit("wl_en", wl_en, 1'b0);
-        expect_bit("sae",   sae,   1'b0);
+        expect_bit("read_window", read_window, 1'b0);
         #4.5;
         expect_idle();
         expect_registers(held_address, held_data);
@@ -167,7 +163,7 @@ module sequencer_tb;
         #0.01;
         expect_bit("wl_en", wl_en, 1'b0);
         expect_bit("we_en", we_en, 1'b0);
-        expect_bit("sae",   sae,   1'b0);
+        expect_bit("read_window", read_window, 1'b0);
         hold_reset_then_release(2);
         held_address = '0;
         held_data    = '0;

@@ -229,7 +229,20 @@ def write_cells(path, words, flipped=(), drop=None):
 def test_final_words_follow_the_writes():
     words = stimulus.final_words(stimulus.access())
     assert words[15] == stimulus.pattern(1) and words[0] == stimulus.pattern(0)
-    assert words[7] == stimulus.power_up(7) == stimulus.invert(stimulus.pattern(7))
+    assert words[7] == 0x0000 and words[8] == words[9] == 0xFFFF
+    assert words[3] == stimulus.power_up(3) == stimulus.invert(stimulus.pattern(3))
+
+
+def test_solid_reads_follow_a_write_of_their_complement_with_d_held():
+    cycles = stimulus.access()
+    solid = [index for index, cycle in enumerate(cycles)
+             if cycle.expect in (0x0000, 0xFFFF) and not cycle.write]
+    assert len(solid) == 2
+    for index in solid:
+        before, read = cycles[index - 1], cycles[index]
+        complement = stimulus.invert(read.expect)
+        assert before.write and before.data == complement
+        assert read.data == complement
 
 
 def test_kept_cells_give_no_error_and_flipped_ones_count(tmp_path):
