@@ -9,19 +9,21 @@ vsupply vdd 0 {vdd}
 * Precharge release and current sinks
 * ----------------------------------------------------------------------------
 * Precharge lets go at 0.5 ns. The sinks start at 0.8 ns at about the read
-* current of one cell and of four replica cells.
+* current of one cell and of the twelve active replica cells. The replica
+* sink rises in 20 ps so that it is at its full value before rbl reaches
+* the detector threshold.
 vpre_n pre_n_source 0 pwl(0 0 0.5n 0 0.6n {vdd})
 xbuffer_pre_n pre_n pre_n_source vdd 0 sg13g2_buf_2
 
 isink_bl  bl  0 pwl(0 0 0.8n 0 0.9n 20u)
-isink_rbl rbl 0 pwl(0 0 0.8n 0 0.9n 80u)
+isink_rbl rbl 0 pwl(0 0 0.8n 0 0.82n 240u)
 
 * ----------------------------------------------------------------------------
 * Idle column and replica column
 * ----------------------------------------------------------------------------
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 0 0 out outb bl blb
 + vdd vdd 0 column
-xreplica 0 pre_n rbl_done rbl vdd vdd 0 replica_column
+xreplica 0 pre_n 0 rbl_done rbl sae vdd vdd 0 replica_column
 
 .ic v(xcol.xcell0_q)=0      v(xcol.xcell0_qb)={vdd}
 .ic v(xcol.xcell1_q)={vdd}  v(xcol.xcell1_qb)=0
@@ -47,7 +49,7 @@ xreplica 0 pre_n rbl_done rbl vdd vdd 0 replica_column
 .control
 set num_threads=1
 save v(bl) v(blb) v(rbl)
-tran 10p 2.5n
+tran 2p 2.5n
 
 * bitline differential from 50 to 250 mV
 let differential = v(blb) - v(bl)
@@ -61,7 +63,7 @@ let bl_share = (bl_start - bl_stop) / 0.25
 * replica bitline from the precharge level down to the detector threshold
 meas tran rbl_start find v(rbl) at=0.8n
 meas tran t_rbl_trip when v(rbl)=$&vtrip fall=1
-let c_rbl = 80e-6 * (t_rbl_trip - 0.85e-9) / (rbl_start - $&vtrip)
+let c_rbl = 240e-6 * (t_rbl_trip - 0.81e-9) / (rbl_start - $&vtrip)
 print c_bl bl_start bl_share c_rbl rbl_start
 .endc
 

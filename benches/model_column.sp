@@ -6,17 +6,22 @@ Forbit model, column read through the replica chain
 vsupply vdd 0 {vdd}
 
 * ----------------------------------------------------------------------------
-* Clock to wl_en, as in the sequencer
+* Clock to wl_en and the read window, as in the sequencer
 * ----------------------------------------------------------------------------
 vclk clk_source 0 pwl(0 0 1n 0 1.1n {vdd})
 xbuffer_clk clk clk_source vdd 0 sg13g2_buf_4
 
-xclock_gate gclk clk vdd vdd 0 sg13g2_lgcp_1
-xwl_delay0  wl_phase_early gclk vdd 0 sg13g2_dlygate4sd3_1
-xwl_delay1  wl_phase_late wl_phase_early vdd 0 sg13g2_dlygate4sd1_1
-xwl_delay2  wl_phase wl_phase_late vdd 0 sg13g2_dlygate4sd1_1
-xwl_en      wl_en_seq wl_phase vdd vdd vdd 0 sg13g2_and3_1
-xdrv_wl_en  wl_en wl_en_seq vdd 0 sg13g2_buf_4
+xclock_gate     gclk clk vdd vdd 0 sg13g2_lgcp_1
+xwl_delay0      wl_phase_early gclk vdd 0 sg13g2_dlygate4sd3_1
+xwl_delay1      wl_phase_late wl_phase_early vdd 0 sg13g2_dlygate4sd1_1
+xwl_delay2      wl_phase wl_phase_late vdd 0 sg13g2_dlygate4sd1_1
+xwl_en          wl_en_seq wl_phase vdd vdd vdd 0 sg13g2_and3_1
+xread_window    read_window wl_phase vdd vdd vdd 0 sg13g2_and3_1
+xdrv_wl_en      wl_en wl_en_seq vdd 0 sg13g2_buf_4
+
+* the rest of wl_phase: precharge gap and write window
+xgap_delay      gap_first wl_phase vdd 0 sg13g2_dlygate4sd3_1
+xwrite_window   write_window wl_phase 0 vdd 0 sg13g2_or2_1
 
 * The fifteen other row drivers and the wl_en wire are lumped, at about
 * 2 fF a NAND3 input and the decoder's 8 fF of wire.
@@ -31,7 +36,7 @@ xbuffer_pre_n pre_n clk vdd 0 sg13g2_buf_4
 xrow0        vdd vdd wl_en wl0 vdd 0 row_driver
 xrow_replica vdd vdd wl_en rwl vdd 0 row_driver
 cwl0  wl0 0 1f
-crwl  rwl 0 10f
+crwl  rwl 0 1f
 
 * the read column and fifteen more on wl0
 xload_cell1  vdd vdd wl0 vdd 0 bitcell
@@ -70,11 +75,11 @@ cwire_wl0 wl0 0 {15 * cwire_wl}
 * ----------------------------------------------------------------------------
 * Replica column and sense enable
 * ----------------------------------------------------------------------------
-xreplica rwl pre_n rbl_done rbl vdd vdd 0 replica_column
+xreplica rwl pre_n read_window rbl_done rbl sae vdd vdd 0 replica_column
 
-xsae_gate sae_seq rbl_done wl_phase vdd vdd vdd 0 sg13g2_and4_1
-xdrv_sae  sae sae_seq vdd 0 sg13g2_buf_8
-cwire_sae sae 0 {15 * cwire_sae}
+* read window wire, as estimated in the macro
+cwire_window read_window 0 16.5f
+cwire_sae    sae 0 {15 * cwire_sae}
 
 * ----------------------------------------------------------------------------
 * Extracted column reading word 0, and fifteen more sense amplifiers

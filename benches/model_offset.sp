@@ -12,8 +12,9 @@ vsae sae_source 0 pwl(0 0 0.1n 0 0.2n {vdd})
 * The model bench repeats each *@repeat block once a sample, with @ as the
 * sample's index. Each sample has its own bitlines on the column's
 * capacitance behind 1 Mohm, so kick-back stays on them. dv@ is bl - blb.
-* The macro drives sae with a buf_8 into 16 amplifiers and their wire, which
-* a buf_2 into a quarter of that load matches.
+* The sense enable driver's 32 um PMOS drives 16 amplifiers and their sae
+* wire, which a buf_2 (2.24 um) into one amplifier and one column's wire
+* matches (sae rise 63 against 69 ps, 10 to 90%, at tt).
 
 *@repeat
 vbl@  bl_source@  0 {vdd - (abs(dv@) - dv@) / 2}
@@ -23,7 +24,7 @@ rblb@ blb_source@ blb@ 1meg
 cbl@  bl@  0 {cbl}
 cblb@ blb@ 0 {cbl}
 xbuffer_sae@ sae@ sae_source vdd 0 sg13g2_buf_2
-csae@ sae@ 0 50f
+csae@ sae@ 0 {cwire_sae}
 xsense@ bl@ blb@ sae@ out@ outb@ vdd 0 sense_amp
 *@end
 

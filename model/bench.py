@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from model import spice
-from model.read_path import CellCurrent, ModelError, ReadPath, edge_from_crossings, error_probability
+from model.read_path import (CellCurrent, ModelError, ReadPath, edge_from_crossings, error_probability,
+                             falling_threshold)
 from model.spice import SimulationError
 
 SAMPLES = 30
@@ -60,16 +61,12 @@ def cell_currents(run):
         raise SimulationError("model_dc: the bitcell lost its 0 during the sweep")
     sweep = spice.table(run.folder / "currents.txt")
     cell = CellCurrent.from_sweep(sweep["vwl_point"], sweep["vbl_point"], sweep["icell"])
+    sweep = spice.table(run.folder / "replica_currents.txt")
     replica = CellCurrent.from_sweep(sweep["vwl_point"], sweep["vbl_point"], sweep["ireplica"])
 
     detector = spice.table(run.folder / "detector.txt")
-    vin, vout = detector["vin"], detector["vout"]
-    below = np.nonzero(vout <= run.vdd / 2)[0]
-    if below.size == 0 or below[0] == 0 or vout[0] < 0.9 * run.vdd:
-        raise SimulationError("model_dc: the detector transfer has no falling crossing")
-    k = below[0]
-    trip = vin[k - 1] + (run.vdd / 2 - vout[k - 1]) * (vin[k] - vin[k - 1]) / (vout[k] - vout[k - 1])
-    return cell, replica, float(trip)
+    trip = falling_threshold(detector["vin"], detector["vout"], run.vdd)
+    return cell, replica, trip
 
 
 def capacitances(run, trip):
@@ -108,14 +105,15 @@ def current_spread(run):
     return cell.std(ddof=1) / cell.mean(), replica.std(ddof=1) / replica.mean()
 
 
-def sense_offsets(run, c_bl):
+def sense_offsets(run, c_bl, wires):
     """Binary search over every sample at once, one transient a step."""
     header = run.mismatch(OFFSET_SEED)
     low = np.full(SAMPLES, -OFFSET_RANGE)
     high = np.full(SAMPLES, OFFSET_RANGE)
     for step in range(OFFSET_STEPS):
         dv = (low + high) / 2
-        parameters = {"cbl": c_bl} | {f"dv{k}": dv[k] for k in range(SAMPLES)}
+        parameters = {"cbl": c_bl, "cwire_sae": wires["cwire_sae"]}
+        parameters |= {f"dv{k}": dv[k] for k in range(SAMPLES)}
         values = run.deck("model_offset.sp", parameters, header, SAMPLES, f"model_offset_{step}")
         split = np.array([need(values, f"split{k}")[0] for k in range(SAMPLES)])
         high = np.where(split > 0, dv, high)
@@ -178,7 +176,7 @@ def main():
     caps = capacitances(run, trip)
     timing = chain(run, trip, caps["c_bl"], wires)
     s_i, s_rep = current_spread(run)
-    mu_os, sigma_os = sense_offsets(run, caps["c_bl"])
+    mu_os, sigma_os = sense_offsets(run, caps["c_bl"], wires)
     sigma_n = sense_noise(run, timing["t_sense"])
     column = column_read(run, wires)
 

@@ -113,6 +113,22 @@ def crossing_time(time, values, level):
     return float(time[k - 1] + fraction * (time[k] - time[k - 1]))
 
 
+def falling_threshold(vin, vout, vdd):
+    """Input at which an inverting transfer falls through vdd / 2, interpolated."""
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if vin.size != vout.size or vin.size < 2 or np.any(np.diff(vin) <= 0):
+        raise ModelError("detector transfer is not a rising sweep of its input")
+    if vout[0] < 0.9 * vdd:
+        raise ModelError("detector output does not start high")
+    below = np.nonzero(vout <= vdd / 2)[0]
+    if below.size == 0:
+        raise ModelError("detector transfer has no falling crossing")
+    k = below[0]
+    fraction = (vdd / 2 - vout[k - 1]) / (vout[k] - vout[k - 1])
+    return float(vin[k - 1] + fraction * (vin[k] - vin[k - 1]))
+
+
 def replica_delay_s(cell_current_a, rbl_capacitance_f, vdd_v, trip_v, replica_cells=4):
     """Replica bitline fall from vdd_v to trip_v under a constant cell current."""
     return rbl_capacitance_f * (vdd_v - trip_v) / (replica_cells * cell_current_a)

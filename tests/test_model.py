@@ -5,9 +5,10 @@
 import numpy as np
 import pytest
 
-from model import spice
+from model import bench, spice
 from model.read_path import (CellCurrent, ModelError, ReadPath, bitline_differential, crossing_time,
-                             edge_from_crossings, error_probability, replica_delay_s, word_line_voltage)
+                             edge_from_crossings, error_probability, falling_threshold, replica_delay_s,
+                             word_line_voltage)
 from model.spice import SimulationError
 
 VDD = 1.2
@@ -109,6 +110,29 @@ def test_word_line_edge_from_its_crossings():
         edge_from_crossings(t90, t10)
 
 
+def inverter_transfer(threshold, gain=10.0):
+    """Straight-line inverter through (threshold, VDD / 2), clipped to the rails."""
+    vin = np.linspace(0, VDD, 201)
+    return vin, np.clip(VDD / 2 - gain * (vin - threshold), 0.0, VDD)
+
+
+@pytest.mark.parametrize("threshold", [0.45, 0.7353])
+def test_detector_threshold_of_a_known_transfer(threshold):
+    assert falling_threshold(*inverter_transfer(threshold), VDD) == pytest.approx(threshold, abs=1e-9)
+
+
+def test_detector_threshold_of_a_broken_transfer_fails():
+    vin, vout = inverter_transfer(0.7)
+    with pytest.raises(ModelError):
+        falling_threshold(vin, VDD - vout, VDD)
+    with pytest.raises(ModelError):
+        falling_threshold(vin, np.full_like(vin, VDD), VDD)
+    with pytest.raises(ModelError):
+        falling_threshold(vin[::-1], vout[::-1], VDD)
+    with pytest.raises(ModelError):
+        falling_threshold(vin, vout[:-1], VDD)
+
+
 def test_missing_crossing_fails():
     with pytest.raises(ModelError):
         crossing_time([0.0, 1.0, 2.0], [0.0, 0.1, 0.2], 0.5)
@@ -189,3 +213,35 @@ def test_bad_current_table_fails():
         CellCurrent([0.0, 1.0], [0.0, 1.0], np.zeros((3, 2)))
     with pytest.raises(ModelError):
         CellCurrent.from_sweep([0.0, 0.5, 1.0], [0.0, 0.0, 0.0], [1.0, 2.0])
+
+
+class DcRun:
+    """Stands in for a corner's run folder holding model_dc's tables."""
+
+    def __init__(self, folder):
+        self.folder, self.vdd = folder, VDD
+
+    def deck(self, name):
+        return {"q_low": 0.01, "qb_high": VDD - 0.01}
+
+
+def write_sweep(path, current_name, scale):
+    grid = np.meshgrid(np.linspace(0, VDD, 3), np.linspace(0, VDD, 2))
+    word_line, bitline = (axis.ravel() for axis in grid)
+    rows = np.column_stack((word_line, bitline, scale * word_line))
+    np.savetxt(path, rows, header=f"vwl_point vbl_point {current_name}", comments=" ")
+
+
+def test_dc_tables_give_cell_replica_and_threshold(tmp_path):
+    write_sweep(tmp_path / "currents.txt", "icell", 50e-6)
+    write_sweep(tmp_path / "replica_currents.txt", "ireplica", 600e-6)
+    vin, vout = inverter_transfer(0.7)
+    np.savetxt(tmp_path / "detector.txt", np.column_stack((vin, vout)), header="vin vout", comments=" ")
+    cell, replica, trip = bench.cell_currents(DcRun(tmp_path))
+    assert cell(VDD, VDD) == pytest.approx(60e-6)
+    assert replica(VDD, VDD) == pytest.approx(720e-6)
+    assert trip == pytest.approx(0.7, abs=1e-9)
+
+    (tmp_path / "replica_currents.txt").unlink()
+    with pytest.raises(SimulationError):
+        bench.cell_currents(DcRun(tmp_path))
