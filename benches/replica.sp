@@ -67,7 +67,7 @@ xother14 wl0 sae vdd 0 other_column
 xother15 wl0 sae vdd 0 other_column
 
 * read window wire from the sequencer to the replica column
-cwire_window read_window 0 20f
+cwire_window read_window 0 16.5f
 
 * ----------------------------------------------------------------------------
 * Initial state
