@@ -42,12 +42,13 @@ pending list.
 The access bench at ss, 1.08 V, -40 C stopped the same way at 92.75 ns
 (trouble with node d0, a quiet input at that time) on the sequencer of commit
 2735a51 (`signoff sim signoff/forbit.toml access --corner ss`, 2026-12-26).
-The same run.sp and cells.spice, copied with their .spiceinit into another
-folder, ran to the end and read every word back, and the deck cut at 100 ns
-passed as it was and with maxord=2, method=trap or rshunt=1e12, so none of
-those options is shown to help. The failure is not a property of the deck
-alone: the same deck has passed and failed. The
-kit's own ngspice start-up file notes that KLU does not yet work for every
-simulation, and every macro testbench uses it. Nothing else was changed for
-it. Any such run in CI stops that run, which fails its rows, and is not
-retried.
+Its run.sp and cells.spice, copied with their .spiceinit into another folder,
+ran to the end and read every word back, but cells.spice includes the routed
+sequencer from build/ by its path, and by then that netlist carried the
+flow's wire capacitance, so the rerun was not the same circuit. The deck cut
+at 100 ns also passed as it was and with maxord=2, method=trap or
+rshunt=1e12, so none of those options is shown to help. The kit's own ngspice
+start-up file notes that KLU does not yet work for every simulation, and
+every macro testbench uses it. The cause is not traced and nothing was
+changed for it. Any such run in CI stops that run, which fails its rows, and
+is not retried.

@@ -13,9 +13,13 @@ netlists.
 
 The array has 16 rows of 16 bitcells, one word a row, with no column
 multiplexer. A replica column at the far end of the word lines discharges its
-bitline through four cells that always read 0, and an inverter on it starts
-sense enable, so sense timing follows the cell current over process, supply
-and temperature instead of a gate delay.
+bitline through twelve cells that always read 0. A skewed inverter on it is
+the detector, and a NAND2 and a 32 um inverter beside it drive sense enable
+into the 16 sense amplifiers, gated by a read window from the sequencer that
+opens before the word line rises. Sense timing therefore follows the cell
+current over process, supply and temperature, and the sense amplifiers fire
+at 170 to 500 mV of bitline differential. D is registered on writes only, so
+the write drivers hold still on the floating bitlines of a read.
 
 ```
             A[3:0] D[15:0] WE EN RST_N CLK
@@ -23,13 +27,15 @@ and temperature instead of a gate delay.
               +---------v----------+  a_q[3:0]  +-------------+  WL[15:0]
               |  sequencer (SV on  |----------->| row decoder |-----------+
               |  sg13g2 std cells) |  wl_en     | predecode + |           |
-              +--+----+----+----+--+----------->| NAND3 + INV |   +-------v-------+  RWL  +---------+
-                 |    |    |    ^               +-------------+   | 16 x 16 array |<------| replica |
-           pre_n |  we_en sae   | rbl_done                        | of bitcells   |       | column  |
-                 |    |    |    +---------------------------------| (VDDA)        |       | (VDDA)  |
-                 v    v    v                                      +-------+-------+       +---------+
-              +--------------------------------------------------------+  BL/BLB x 16
-              | 16 column peripheries: precharge and equalizer,        |
+              +--+----+-------+----+----------->| NAND3 + INV |   +-------v-------+  RWL  +-----------+
+                 |    |       |                 +-------------+   | 16 x 16 array |<------| replica   |
+           pre_n |  we_en     | read_window                       | of bitcells   |       | column,   |
+                 |    |       |                                   | (VDDA)        |       | detector, |
+                 |    |       |                                   +-------+-------+       | sae driver|
+                 |    |       +---------------------------------------------------------->| VDDA cells|
+                 v    v                                                                   +-----+-----+
+              +--------------------------------------------------------+  BL/BLB x 16         | sae
+              | 16 column peripheries: precharge and equalizer,        |<---------------------+
               | cross-coupled write driver, latch-type sense amplifier |
               +---------------------------+----------------------------+
                                           | out/outb x 16
