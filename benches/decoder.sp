@@ -77,11 +77,21 @@ xload13 wl13 vdd 0 row_load
 xload14 wl14 vdd 0 row_load
 xload15 wl15 vdd 0 row_load
 
-* replica row: four cells with the bitcell's access devices
-xreplica0 vdd vdd rwl vdd 0 bitcell
-xreplica1 vdd vdd rwl vdd 0 bitcell
-xreplica2 vdd vdd rwl vdd 0 bitcell
-xreplica3 vdd vdd rwl vdd 0 bitcell
+* replica row: twelve cells with the bitcell's access devices, and the wire
+* of 16 columns
+xreplica0  vdd vdd rwl vdd 0 bitcell
+xreplica1  vdd vdd rwl vdd 0 bitcell
+xreplica2  vdd vdd rwl vdd 0 bitcell
+xreplica3  vdd vdd rwl vdd 0 bitcell
+xreplica4  vdd vdd rwl vdd 0 bitcell
+xreplica5  vdd vdd rwl vdd 0 bitcell
+xreplica6  vdd vdd rwl vdd 0 bitcell
+xreplica7  vdd vdd rwl vdd 0 bitcell
+xreplica8  vdd vdd rwl vdd 0 bitcell
+xreplica9  vdd vdd rwl vdd 0 bitcell
+xreplica10 vdd vdd rwl vdd 0 bitcell
+xreplica11 vdd vdd rwl vdd 0 bitcell
+cwire_replica rwl 0 26f
 
 .options klu
 

@@ -5,9 +5,12 @@
 .include $ROOT/benches/cells_save.inc
 .include $ROOT/benches/cells_ic.inc
 
-* relaxed to the SPICE default tolerance: the 3,300-device macro costs about 28 ms an
+* relaxed to the SPICE default tolerance: the 4,000-device macro costs about 25 ms an
 * iteration, and 1e-4 doubles the iterations
-.options klu reltol=1e-3
+* noopiter skips the first Newton solve of the operating point, which always
+* stops at a singular matrix on the PSP noise nodes before gmin stepping finds
+* the point. The transient is the same, and a run takes about 40 s less.
+.options klu reltol=1e-3 noopiter
 .save v(clk) v(vdd) v(vdda)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

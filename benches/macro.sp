@@ -5,10 +5,13 @@
 .include $ROOT/benches/cells_save.inc
 .include $ROOT/benches/cells_ic.inc
 
-* reltol relaxed for this functional run: the 3,300-device macro costs about
-* 28 ms an iteration. At 2e-3, a third fewer iterations, the march with the
+* reltol relaxed for this functional run: the 4,000-device macro costs about
+* 25 ms an iteration. At 2e-3, a third fewer iterations, the march with the
 * routed sequencer stopped with "timestep too small" at tt, so it runs at 1e-3.
-.options klu reltol=1e-3
+* noopiter skips the first Newton solve of the operating point, which always
+* stops at a singular matrix on the PSP noise nodes before gmin stepping finds
+* the point. The transient is the same, and a run takes about 40 s less.
+.options klu reltol=1e-3 noopiter
 .save v(clk) v(vdd) v(vdda)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

@@ -32,21 +32,21 @@ xbd   d     d_src     vdd 0 sg13g2_buf_1
 
 xseq clk rst_n vdd we vdd vdd vdd vdd
 + d 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ rbl_done a_q0 a_q1 a_q2 a_q3
++ a_q0 a_q1 a_q2 a_q3
 + d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15
-+ wl_en_seq pre_n_seq we_en_seq sae_seq vdd 0 sequencer
++ wl_en_seq pre_n_seq we_en_seq read_window vdd 0 sequencer
 
 xdrv_wl_en wl_en wl_en_seq vdd 0 sg13g2_buf_4
 xdrv_pre_n pre_n pre_n_seq vdd 0 sg13g2_buf_16
 xdrv_we_en we_en we_en_seq vdd 0 sg13g2_buf_8
-xdrv_sae   sae   sae_seq   vdd 0 sg13g2_buf_8
 
 * ----------------------------------------------------------------------------
 * Word lines with added RC
 * ----------------------------------------------------------------------------
 * Sized for 5.0 ns at ss, -40 C and wcs: rhigh at about 1.45 times its
 * nominal sheet there, cap_cmim at 1.1 times. The replica word line gets the
-* same RC, as it runs the same length to the replica column.
+* same RC, as it runs the same length to the replica column, which carries
+* the rest of its wire.
 
 xdriver vdd vdd wl_en wl_near vdd 0 row_driver
 xrc     wl_near wl_far 0 rhigh w=1u l=2.10u m=1 b=0
@@ -56,15 +56,15 @@ cwire   wl_far 0 8f
 xdriver_replica vdd vdd wl_en rwl_near vdd 0 row_driver
 xrc_replica     rwl_near rwl 0 rhigh w=1u l=2.10u m=1 b=0
 xcrc_replica    rwl 0 cap_cmim w=22u l=22u
-cwire_replica   rwl 0 10f
+cwire_replica   rwl 0 1f
 
 * ----------------------------------------------------------------------------
-* Column with the far-end cell on wl15, replica column, output
+* Column with the far-end cell on wl15, replica column and its sae, output
 * ----------------------------------------------------------------------------
 
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl_far pre_n we_en d_q0 sae out outb bl blb
 + vdd vdd 0 column
-xrep rwl pre_n rbl_done rbl vdd vdd 0 replica_column
+xrep rwl pre_n read_window rbl_done rbl sae vdd vdd 0 replica_column
 
 xlatch outb out q vdd 0 dout_latch
 xload  q_load q vdd 0 sg13g2_inv_1
