@@ -1,47 +1,74 @@
 Forbit sense amplifier offset
 * ============================================================================
-* sense_offset.sp  Sense amplifier input offset by binary search
+* sense_offset.sp  Column sense amplifier input offset by binary search
 * ============================================================================
+
+.include $ROOT/spice/column.spice
 
 * ----------------------------------------------------------------------------
 * Supply and inputs
 * ----------------------------------------------------------------------------
 vsupply vdd 0 {vdd}
 
-* The bitlines float on their own capacitance behind 1 Mohm, so kick-back
-* from the latch stays on them as it would on a column.
+* The differential reaches the column's own bitlines through 1 Mohm, so
+* kick-back from the latch and the write driver stays on them as in a read.
 vbl  bl_source  0 dc {vdd}
 vblb blb_source 0 dc {vdd}
 rbl  bl_source  bl  1meg
 rblb blb_source blb 1meg
-cbl  bl  0 18f
-cblb blb 0 18f
 
+* d rises 0.2 ns ahead of sae, as a late D edge would
+vd   d_source   0 pwl(0 0 0.8n 0 0.9n {vdd})
 vsae sae_source 0 pwl(0 0 1n 0 1.1n {vdd})
+xbuffer_d   d   d_source   vdd 0 sg13g2_buf_1
 xbuffer_sae sae sae_source vdd 0 sg13g2_buf_2
 
-* The macro drives sae with a buf_8 into 16 amplifiers and 120 fF of
-* extracted wire. A quarter of that load on this buf_2 gives the same edge.
-csae sae 0 50f
+* ----------------------------------------------------------------------------
+* Column and its output latch
+* ----------------------------------------------------------------------------
+* Word lines low, precharge off and we_en low for the whole decision. The
+* sense enable driver drives 16 columns, and a buf_2 into one column and its
+* own sae wire gives about the same edge.
+xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 d sae out outb bl blb vdd vdd 0 column
 
-* ----------------------------------------------------------------------------
-* Sense amplifier and its load
-* ----------------------------------------------------------------------------
-xsense bl blb sae out outb vdd 0 sense_amp
 xlatch outb out q vdd 0 dout_latch
 xload  q_load q vdd 0 sg13g2_inv_1
 cload  q 0 10f
 
-* The output latch starts from a set state, because the operating point can
-* leave a NAND latch with both inputs high at its trip point.
+* ----------------------------------------------------------------------------
+* Initial state
+* ----------------------------------------------------------------------------
+* The cells hold a checkerboard. The output latch starts from a set state,
+* because the operating point can leave a NAND latch with both inputs high
+* at its trip point.
+.ic v(xcol.xcell0_q)=0      v(xcol.xcell0_qb)={vdd}
+.ic v(xcol.xcell1_q)={vdd}  v(xcol.xcell1_qb)=0
+.ic v(xcol.xcell2_q)=0      v(xcol.xcell2_qb)={vdd}
+.ic v(xcol.xcell3_q)={vdd}  v(xcol.xcell3_qb)=0
+.ic v(xcol.xcell4_q)=0      v(xcol.xcell4_qb)={vdd}
+.ic v(xcol.xcell5_q)={vdd}  v(xcol.xcell5_qb)=0
+.ic v(xcol.xcell6_q)=0      v(xcol.xcell6_qb)={vdd}
+.ic v(xcol.xcell7_q)={vdd}  v(xcol.xcell7_qb)=0
+.ic v(xcol.xcell8_q)=0      v(xcol.xcell8_qb)={vdd}
+.ic v(xcol.xcell9_q)={vdd}  v(xcol.xcell9_qb)=0
+.ic v(xcol.xcell10_q)=0     v(xcol.xcell10_qb)={vdd}
+.ic v(xcol.xcell11_q)={vdd} v(xcol.xcell11_qb)=0
+.ic v(xcol.xcell12_q)=0     v(xcol.xcell12_qb)={vdd}
+.ic v(xcol.xcell13_q)={vdd} v(xcol.xcell13_qb)=0
+.ic v(xcol.xcell14_q)=0     v(xcol.xcell14_qb)={vdd}
+.ic v(xcol.xcell15_q)={vdd} v(xcol.xcell15_qb)=0
 .ic v(xlatch.state)=0 v(xlatch.state_n)={vdd}
 
 .option klu noinit
 .csparam vsup={vdd}
 
+* ----------------------------------------------------------------------------
+* Search and measures
+* ----------------------------------------------------------------------------
+
 .control
 set num_threads=1
-save v(bl) v(blb) v(out) v(outb) v(sae) v(xsense.latch_out) v(xsense.latch_outb)
+save v(bl) v(blb) v(out) v(outb) v(sae) v(xcol.xsense_latch_out) v(xcol.xsense_latch_outb)
 
 let vhalf = $&vsup / 2
 let range = 0.1
@@ -51,6 +78,7 @@ let steps = 0
 let failed = 0
 let kick_mv = -1
 let kick_cm_mv = -1
+let kick_d_mv = -1
 let t_sense_ns = -1
 
 * decision at both ends of the range
@@ -59,9 +87,9 @@ let vbl_value  = $&vsup - (abs(dv) - dv) / 2
 let vblb_value = $&vsup - (abs(dv) + dv) / 2
 alter vbl  dc = $&vbl_value
 alter vblb dc = $&vblb_value
-tran 5p 3n
-meas tran out_end  find v(out)  at=3n > /dev/null
-meas tran outb_end find v(outb) at=3n > /dev/null
+tran 5p 2.5n
+meas tran out_end  find v(out)  at=2.5n > /dev/null
+meas tran outb_end find v(outb) at=2.5n > /dev/null
 if out_end > outb_end or abs(out_end - outb_end) < vhalf
   let failed = 1
 end
@@ -72,40 +100,52 @@ let vbl_value  = $&vsup - (abs(dv) - dv) / 2
 let vblb_value = $&vsup - (abs(dv) + dv) / 2
 alter vbl  dc = $&vbl_value
 alter vblb dc = $&vblb_value
-tran 5p 3n
-meas tran out_end  find v(out)  at=3n > /dev/null
-meas tran outb_end find v(outb) at=3n > /dev/null
+tran 5p 2.5n
+meas tran out_end  find v(out)  at=2.5n > /dev/null
+meas tran outb_end find v(outb) at=2.5n > /dev/null
 if out_end < outb_end or abs(out_end - outb_end) < vhalf
   let failed = 1
 end
 
 * kick-back and delay at a read-like input of 100 mV
+* Kick-back is taken from the bitlines at sae, after the d edge has moved
+* them, so that kick_mv is the latch's own and kick_d_mv is the d edge's.
+let t_sae = -1
+let t_resolved = -1
+let t_outb = -1
 meas tran t_sae when v(sae)=$&vhalf rise=1 > /dev/null
-let split = v(xsense.latch_out) - v(xsense.latch_outb)
+let split = v(xcol.xsense_latch_out) - v(xcol.xsense_latch_outb)
 meas tran t_resolved when split=$&vhalf rise=1 > /dev/null
-let difference = v(bl) - v(blb)
-let common = (v(bl) + v(blb)) / 2
-meas tran difference_min min difference from=$&t_sae to=$&t_resolved > /dev/null
-meas tran difference_max max difference from=$&t_sae to=$&t_resolved > /dev/null
-meas tran common_min min common from=$&t_sae to=$&t_resolved > /dev/null
-let kick_mv = 1000 * max(range - difference_min, difference_max - range)
-let kick_cm_mv = 1000 * ($&vsup - range / 2 - common_min)
 meas tran t_outb when v(outb)=$&vhalf fall=1 > /dev/null
-let t_sense_ns = 1e9 * (t_outb - t_sae)
+if t_sae > 0 and t_resolved > t_sae and t_outb > t_sae
+  let difference = v(bl) - v(blb)
+  let common = (v(bl) + v(blb)) / 2
+  meas tran difference_sae find difference at=$&t_sae > /dev/null
+  meas tran common_sae find common at=$&t_sae > /dev/null
+  meas tran difference_min min difference from=$&t_sae to=$&t_resolved > /dev/null
+  meas tran difference_max max difference from=$&t_sae to=$&t_resolved > /dev/null
+  meas tran common_min min common from=$&t_sae to=$&t_resolved > /dev/null
+  let kick_mv = 1000 * max(difference_sae - difference_min, difference_max - difference_sae)
+  let kick_cm_mv = 1000 * (common_sae - common_min)
+  let kick_d_mv = 1000 * abs(range - difference_sae)
+  let t_sense_ns = 1e9 * (t_outb - t_sae)
+else
+  let failed = 1
+end
 destroy $curplot
 
-* binary search on bl - blb, 11 steps to 0.1 mV
-* Near the trip point the latch may still be deciding at 3 ns, so only the
+* binary search on bl - blb, 9 steps to 0.4 mV
+* Near the trip point the latch may still be deciding at 2.5 ns, so only the
 * sign of out - outb is used here.
-while steps < 11 and failed = 0
+while steps < 9 and failed = 0
   let dv = (low + high) / 2
   let vbl_value  = $&vsup - (abs(dv) - dv) / 2
   let vblb_value = $&vsup - (abs(dv) + dv) / 2
   alter vbl  dc = $&vbl_value
   alter vblb dc = $&vblb_value
-  tran 5p 3n
-  meas tran out_end  find v(out)  at=3n > /dev/null
-  meas tran outb_end find v(outb) at=3n > /dev/null
+  tran 5p 2.5n
+  meas tran out_end  find v(out)  at=2.5n > /dev/null
+  meas tran outb_end find v(outb) at=2.5n > /dev/null
   if out_end > outb_end
     let high = dv
   else
@@ -126,6 +166,7 @@ if failed = 0
   print offset_mv
   print kick_mv
   print kick_cm_mv
+  print kick_d_mv
   print t_sense_ns
 else
   echo "sense_offset: no figure, the latch did not resolve or the offset is beyond 100 mV"

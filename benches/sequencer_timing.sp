@@ -1,10 +1,11 @@
 * Forbit sequencer timing: write, read, standby and reset in a write
 
 * ============================================================================
-* sequencer_timing.sp  Sequencer gates with the macro's drivers and loads
+* sequencer_timing.sp  Sequencer, replica column and the macro's loads
 * ============================================================================
 
 .include $ROOT/spice/row_decoder.spice
+.include $ROOT/spice/replica_column.spice
 
 .csparam vsup = {vdd}
 
@@ -59,14 +60,13 @@ xbd15 d15   d_odd_src  vdd 0 sg13g2_buf_1
 
 xseq clk rst_n en we a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ rbl_done a_q0 a_q1 a_q2 a_q3
++ a_q0 a_q1 a_q2 a_q3
 + d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15
-+ wl_en_seq pre_n_seq we_en_seq sae_seq vdd 0 sequencer
++ wl_en_seq pre_n_seq we_en_seq read_window vdd 0 sequencer
 
 xdrv_wl_en wl_en wl_en_seq vdd 0 sg13g2_buf_4
 xdrv_pre_n pre_n pre_n_seq vdd 0 sg13g2_buf_16
 xdrv_we_en we_en we_en_seq vdd 0 sg13g2_buf_8
-xdrv_sae   sae   sae_seq   vdd 0 sg13g2_buf_8
 
 * ----------------------------------------------------------------------------
 * Loads
@@ -76,8 +76,11 @@ xdec a_q3 a_q2 a_q1 a_q0 wl_en
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl vdd 0 row_decoder
 
-* access gates of 16 bitcells a row (8.3 fF at tt) and four replica cells,
-* with the word-line wiring of 16 drawn columns (1.5 fF each as extracted)
+* replica column, which fires sae into the 16 column loads
+xrep rwl pre_n read_window rbl_done rbl sae vdd vdd 0 replica_column
+
+* access gates of 16 bitcells a row (8.3 fF at tt) with the word-line wiring
+* of 16 drawn columns (1.5 fF each as extracted)
 cgate0  wl0  0 32.3f
 cgate1  wl1  0 32.3f
 cgate2  wl2  0 32.3f
@@ -94,12 +97,34 @@ cgate12 wl12 0 32.3f
 cgate13 wl13 0 32.3f
 cgate14 wl14 0 32.3f
 cgate15 wl15 0 32.3f
-cgate_replica rwl 0 2.1f
 
 * control wiring of 16 drawn columns, as extracted
 cwire_pre_n pre_n 0 17f
 cwire_we_en we_en 0 20f
 cwire_sae   sae   0 120f
+
+* the macro's estimated wire on the read window and the address and data buses
+cwire_read_window read_window 0 16.5f
+cwire_a_q0        a_q0        0 4f
+cwire_a_q1        a_q1        0 4f
+cwire_a_q2        a_q2        0 4f
+cwire_a_q3        a_q3        0 4f
+cwire_d_q0        d_q0        0 1.23f
+cwire_d_q1        d_q1        0 1.95f
+cwire_d_q2        d_q2        0 2.67f
+cwire_d_q3        d_q3        0 3.39f
+cwire_d_q4        d_q4        0 4.11f
+cwire_d_q5        d_q5        0 4.83f
+cwire_d_q6        d_q6        0 5.55f
+cwire_d_q7        d_q7        0 6.27f
+cwire_d_q8        d_q8        0 6.99f
+cwire_d_q9        d_q9        0 7.71f
+cwire_d_q10       d_q10       0 8.43f
+cwire_d_q11       d_q11       0 9.15f
+cwire_d_q12       d_q12       0 9.87f
+cwire_d_q13       d_q13       0 10.59f
+cwire_d_q14       d_q14       0 11.31f
+cwire_d_q15       d_q15       0 12.03f
 
 * column peripheries on held bitlines
 .subckt column_load pre_n we_en d sae vdd vss
@@ -124,13 +149,6 @@ xcolumn12 pre_n we_en d_q12 sae vdd 0 column_load
 xcolumn13 pre_n we_en d_q13 sae vdd 0 column_load
 xcolumn14 pre_n we_en d_q14 sae vdd 0 column_load
 xcolumn15 pre_n we_en d_q15 sae vdd 0 column_load
-xprecharge_replica vdd vdd pre_n vdd precharge
-
-* replica column stand-in: rbl_done follows rwl by about 0.9 ns and holds
-* until precharge starts
-xrbl_delay0 rwl_late0 rwl       vdd 0 sg13g2_dlygate4sd3_1
-xrbl_delay1 rwl_late1 rwl_late0 vdd 0 sg13g2_dlygate4sd3_1
-xrbl_hold   rbl_done  vdd rwl_late1 pre_n vdd 0 sg13g2_dlhrq_1
 
 .options klu
 
@@ -138,12 +156,14 @@ xrbl_hold   rbl_done  vdd rwl_late1 pre_n vdd 0 sg13g2_dlhrq_1
 * Run and measures
 * ----------------------------------------------------------------------------
 * Edges are taken at 50% of the supply on the nets the array sees, after the
-* macro's drivers.
+* macro's drivers. A net that must have settled before the next event is
+* taken at 10% or 90%, and pre_n at 90% on its way down, before its PMOS
+* turn on.
 
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(wl_en) v(pre_n) v(we_en) v(sae) v(a_q0) v(a_q1) v(a_q2) v(a_q3) v(wl15)
-+ v(xdec.low1) v(xdec.low2) v(xdec.high1) v(xdec.high2)
++ v(xdec.low1) v(xdec.low2) v(xdec.high1) v(xdec.high2) v(read_window) v(rbl_done)
 tran 0.1n 110n
 
 let vs = $&vsup
@@ -261,6 +281,24 @@ if sae_standby < 0 | wl_standby < 0 | pre_standby < 0
   let failures = failures + 1
 end
 
+* read window open before the detector fires, read cycle
+let window_open = -1
+let detector = -1
+meas tran window_open when v(read_window)=$&high rise=1 td=50n
+meas tran detector    when v(rbl_done)=$&half    rise=1 td=50n
+if window_open < 0 | detector < 0
+  let failures = failures + 1
+end
+
+* sense enable off before precharge, read cycle
+let sae_off = -1
+let pre_on = -1
+meas tran sae_off when v(sae)=$&low   fall=1 td=50n
+meas tran pre_on  when v(pre_n)=$&high fall=1 td=60n
+if sae_off < 0 | pre_on < 0
+  let failures = failures + 1
+end
+
 * reset 3 ns into a write
 let reset_wl = -1
 let wl15_low = -1
@@ -297,6 +335,8 @@ else
   let t_decoder_ns = (settled - address_moved) * 1e9
   let t_reset_wl_ns = reset_wl * 1e9
   let t_reset_order_ns = (a_q3_clear - wl15_low) * 1e9
+  let t_window_lead_ns = (detector - window_open) * 1e9
+  let t_sae_pre_ns = (pre_on - sae_off) * 1e9
   let we_on_write = 0
   if we_write > high & we_read < low & we_standby < low
     let we_on_write = 1
@@ -317,6 +357,8 @@ else
   print t_decoder_ns
   print t_reset_wl_ns
   print t_reset_order_ns
+  print t_window_lead_ns
+  print t_sae_pre_ns
   print we_on_write
   print sae_on_read
   print standby_quiet

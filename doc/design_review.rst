@@ -14,9 +14,12 @@ requirements and the locked limits, by reviewers who had no part in it. Each
 finding below is a case worked by hand that breaks the plan, with the fix that
 was taken and the test or run that covers it. No requirement was eased. A
 second reading of the plan added cases R1 to R3, and the review of the first
-cut, in which every block was transistors on the schematic, added R4 to R12. Results name the run that
-made them; "open" means that the covering part is not built yet, and every
-such item stands in the pending list of the sign-off.
+cut, in which every block was transistors on the schematic, added R4 to R12.
+The review of the signed-off first revision added R13 to R23, and the review
+of the plan of the second revision (architecture, section 10) R24 to R28.
+Results name the run that made them; "open" means that the covering part is
+not built yet, and every such item stands in the pending list of the
+sign-off.
 
 2. Findings
 ===========
@@ -270,4 +273,126 @@ The table below lists every finding, its severity, the fix and its coverage.
      - The CI run of commit d506f7c (clean clone, empty HOME, extracted
        column in every macro testbench) took 7,781 s of CPU time (129.7
        minutes, user plus sys) and 1,209 s on 8 cores.
+   * - R13
+     - d_q loaded on every enabled cycle, so d and d_n at the write drivers
+       moved after precharge had let the bitlines go and pushed them by 48 to
+       63 mV in the direction of D. The march never reads against a moving D.
+     - serious
+     - D is registered on writes only (a multiplexer ahead of each data
+       flip-flop holds it on reads). The access sequence ends with solid
+       words read right after a write of their complement, with D held at
+       that complement through the read.
+     - Own rows reads_after_complement (every corner) and
+       reads_after_complement_slow_hot (ss, 1.08 V, 125 C), 0 bits wrong;
+       the directed Icarus testbench checks d_q against the last written
+       word through reads, and the cocotb bench loads its d_q model on
+       writes only. RESULT_R13
+   * - R14
+     - sae followed the replica detector through the sequencer's AND4 and a
+       buf_8, 0.49 ns at ss, 125 C, so the sense amplifiers saw 0.70 to
+       0.99 V, and rwl led a real word line by 50 to 110 ps.
+     - serious
+     - The sequencer gives a read window only. sae comes from the leaf
+       sae_driver beside the replica bitline: a skewed detector inverter, a
+       NAND2 with the read window and a 32 um inverter into the 16 sense
+       amplifiers. The replica column has 12 active cells, and rwl carries
+       them and the wire of 16 columns (note "Sense enable set by the
+       replica").
+     - Own rows sense_differential and sense_differential_ceiling (least and
+       greatest differential at sae over the 16 columns and every read of
+       the access bench, 170 to 500 mV, every corner),
+       sense_enable_after_detector (at most 0.15 ns at ss, 125 C),
+       replica_differential and replica_word_line_match (replica bench at
+       every corner and at ss, 125 C). RESULT_R14
+   * - R15
+     - The routed sequencer netlist had no wire capacitance, and the undrawn
+       wires (rbl_done, the a_q and d_q buses, out and outb) had no estimate.
+     - moderate
+     - scripts/netlist_spice.py adds one grounded capacitor a net from the
+       flow's SPEF (89 nets, 339.7 fF), and spice/forbit.spice carries
+       estimates at 0.2 fF/um for the read window, the address and data
+       buses and the sense outputs (note "Wire load of the sequencer and
+       the undrawn wires"). rbl_done now stays beside the detector.
+     - Unit tests of the SPEF reading (tests/test_netlist_spice.py). The
+       access and sequencer_timing rows run on the loaded netlist in every
+       CI. RESULT_R15
+   * - R16
+     - The sequencer timing testbench stood two delay cells and a latch in
+       for the replica column, and five of its figures had no row.
+     - moderate
+     - The testbench drives the real replica column from the row decoder's
+       rwl, and its sae drives the 16 sense amplifier loads.
+     - RESULT_R16
+   * - R17
+     - The offset testbench ran tt, ss and fs, fed the amplifier from ideal
+       DC through 1 MOhm onto 18 fF without the write driver, and
+       benches/model_dc.sp joined the bitcell and the replica column through
+       a controlled source.
+     - moderate
+     - RESULT_R17_FIX
+     - RESULT_R17
+   * - R18
+     - The model's agreement row cannot tell a good model from a bad one.
+     - serious
+     - Open: the model's fixed-time comparison is the next step of the
+       revision.
+     - Open.
+   * - R19
+     - The model's noise term comes from a latch held at its trip point.
+     - moderate
+     - Open: the next step of the revision. With sense enable now at 270 to
+       290 mV at ss, this term alone puts the model's error probability
+       above its stretch rows (pending list).
+     - Open.
+   * - R20, R21, R26
+     - Abutted columns fail DRC at their seams, neighbouring columns couple,
+       and the replica bitline would couple into column 15.
+     - serious, moderate, serious
+     - Open: the drawn array is a later step of the revision.
+     - Open.
+   * - R22
+     - The README lost its table of results.
+     - minor
+     - The README's results section opens with a table of the
+       specification's rows, naming the run.
+     - RESULT_R22
+   * - R23
+     - The whole CI took 175 to 212 CPU-minutes against a budget of 150.
+     - moderate
+     - The march at tt was traced with ngspice's rusage (a copy of its run
+       deck on commit 2735a51 with `rusage all` after the run, 2026-12-26).
+       Of its 1,545 s, 1,420 s is matrix load, the evaluation of about 4,000 PSP
+       devices at each of 63,741 iterations (4.5 a timepoint, 25% of
+       timepoints rejected on truncation error, none on the iteration
+       limit). No event of the cycle stands out: 69 accepted timepoints
+       follow each rising edge and 74 each falling edge, one a nanosecond
+       elsewhere. The one waste found was the operating point, whose first
+       Newton solve always stops at a singular matrix on the PSP noise nodes
+       before gmin stepping: the macro testbenches now skip that solve
+       (noopiter), which gave the same transient, iteration for iteration,
+       and 44 s less CPU on the access testbench at tt. A doubled trtol cut
+       iterations by 21% but moved sae by 5 ps and the differential by
+       10 mV, and looser vntol and abstol saved 2 to 3%, so neither was
+       taken.
+     - RESULT_R23
+   * - R24
+     - A 150 mV floor for the differential at sae lies below the rows already
+       met and the error budget.
+     - serious
+     - The floor is 170 mV and the ceiling 500 mV.
+     - Own rows sense_differential and replica_differential hold both.
+       RESULT_R24
+   * - R25
+     - The sequencer's gates cannot bring sae within 0.15 ns of the
+       detector.
+     - serious
+     - sae comes from the NAND2 and inverter beside the detector, gated by an
+       early read window; the access budget is 3.2 ns.
+     - Own row sense_enable_after_detector. RESULT_R25
+   * - R27, R28
+     - Retention can start under an open word line, and a 2 uA retention
+       goal cannot be met with VDD at its level.
+     - serious, moderate
+     - Open: the retention mode is a later step of the revision.
+     - Open.
 

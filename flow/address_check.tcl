@@ -5,13 +5,15 @@
 # a_q must settle before wl_en rises by the row decoder's delay plus 0.2 ns,
 # so that no unaddressed word line glitches. The decoder is transistors and
 # has no Liberty view, so its delay at each flow corner is typed below from
-# the sequencer_timing bench (t_decoder_ns) at the matching corner, run on
-# the routed netlist on 2026-12-25. A data check takes one margin for every
+# the sequencer_timing bench (t_decoder_ns) at the matching corner, on the
+# routed netlist with its wire capacitance (0.271 and 0.112 ns, 2026-12-26),
+# rounded up. The rows decoder_delay_slow and decoder_delay_fast hold the
+# transistors to these figures. A data check takes one margin for every
 # corner, so each corner is checked with its own.
 
 set guard_ns 0.2
-set decoder_ns(slow) 0.238   ;# ss, 1.08 V, 125 C
-set decoder_ns(fast) 0.101   ;# ff, 1.32 V, -40 C
+set decoder_ns(slow) 0.28    ;# ss, 1.08 V, 125 C
+set decoder_ns(fast) 0.12    ;# ff, 1.32 V, -40 C
 
 set results $::env(RESULTS_DIR)
 set report  $::env(ADDRESS_REPORT)

@@ -51,8 +51,9 @@ export CTS_BUF_DISTANCE       = 100
 # Left to find its own roots, it also builds trees on the delay chain's nets
 # (gap[0], gap[2]) and on CLK and gclk, which added 0.45 ns to the access time
 # at ss. A tree on CLK runs in standby and raised the standby current at ff,
-# 1.32 V, 125 C from 8.7 to 12.4 uA. Only the 17 data registers behind
-# u_register_clock, which the clock gate stops in standby, get a tree.
+# 1.32 V, 125 C from 8.7 to 12.4 uA. Only the 16 data registers behind
+# u_register_clock, which the write gate stops on reads and in standby, get
+# a tree.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
                   -sink_clustering_size $(CTS_CLUSTER_SIZE) \
                   -distance_between_buffers $(CTS_BUF_DISTANCE) \

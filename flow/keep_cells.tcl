@@ -2,8 +2,8 @@
 # keep_cells.tcl  Freeze the sequencer's hand-placed kit cells
 # =============================================================================
 
-# The delay chain sets the word-line and precharge timing, and the clock gate
-# and its buffer set the register clocks, so repair must neither resize nor
+# The delay chain sets the word-line and precharge timing, and the clock gates
+# and the buffer set the register clocks, so repair must neither resize nor
 # remove them. u_wl_en is the reference of the address check.
 proc keep_sequencer_cells { flag } {
   set kept_masters {sg13g2_dlygate4sd3_1 sg13g2_dlygate4sd1_1 sg13g2_lgcp_1}
@@ -19,9 +19,10 @@ proc keep_sequencer_cells { flag } {
     }
   }
 
-  # seven delay cells, the clock gate, its buffer and the word-line gate
-  if { $kept != 10 } {
-    error "keep_cells: expected 10 kept instances, found $kept"
+  # seven delay cells, the two clock gates, the register buffer and the
+  # word-line gate
+  if { $kept != 11 } {
+    error "keep_cells: expected 11 kept instances, found $kept"
   }
   puts "keep_cells: dont_touch $flag on $kept instances"
 }

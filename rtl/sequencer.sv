@@ -24,6 +24,7 @@ module sequencer (
     localparam int GAP_CELLS = 2;
 
     logic gclk;
+    logic write_gclk;
     logic register_clock;
     logic en_q;
     logic we_q;
@@ -60,9 +61,16 @@ module sequencer (
 
     sg13g2_lgcp_1 u_clock_gate (.GCLK(gclk), .CLK(CLK), .GATE(EN));
 
-    // The gate cell is weak. Its slow edge into every clock pin added
-    // 0.5 ns to wl_en at ss, 125 C, so the data registers get a buffer.
-    sg13g2_buf_4 u_register_clock (.X(register_clock), .A(gclk));
+    // The data registers take D on writes only, behind a second gate.
+    // Loaded on a read, d and d_n at the write drivers moved after
+    // precharge had let go of the bitlines and pushed them by up to 63 mV
+    // in the direction of D. The gate leaks less than a multiplexer a bit
+    // and stops their clock on reads. It hangs off gclk, not CLK, so it
+    // sees no clock in standby.
+    sg13g2_lgcp_1 u_write_gate (.GCLK(write_gclk), .CLK(gclk), .GATE(WE));
+
+    // The gate cell is weak, so the 16 data registers get a buffer.
+    sg13g2_buf_4 u_register_clock (.X(register_clock), .A(write_gclk));
 
     // -------------------------------------------------------------------------
     // Input registers
@@ -74,27 +82,21 @@ module sequencer (
         else
             en_q <= EN;
 
-    // The address registers take the gate output ahead of the buffer, so
-    // the decoder settles 0.2 ns or more before wl_en at ff.
+    // The address and WE registers take the gate output directly, so the
+    // decoder settles 0.2 ns or more before wl_en at ff.
     always_ff @(posedge gclk or negedge rst_late_n)
-        if (!rst_late_n)
-            a_q <= '0;
-        else
-            a_q <= A;
-
-    always_ff @(posedge register_clock or negedge rst_late_n)
-        if (!rst_late_n)
+        if (!rst_late_n) begin
+            a_q  <= '0;
             we_q <= 1'b0;
-        else
+        end else begin
+            a_q  <= A;
             we_q <= WE;
+        end
 
-    // D is taken on writes only. Loaded on a read, d and d_n at the write
-    // drivers moved after precharge had let go of the bitlines and pushed
-    // them by up to 63 mV in the direction of D.
     always_ff @(posedge register_clock or negedge rst_late_n)
         if (!rst_late_n)
             d_q <= '0;
-        else if (WE)
+        else
             d_q <= D;
 
     // -------------------------------------------------------------------------
@@ -136,7 +138,7 @@ module sequencer (
     // enable gate beside the replica detector ahead of the word line, so
     // the replica alone decides when the sense amplifiers fire.
     sg13g2_nor2b_1 u_read        (.Y(read_q), .A(we_q), .B_N(en_q));
-    sg13g2_and3_1  u_read_window (.X(read_window), .A(wl_phase), .B(read_q), .C(RST_N));
+    sg13g2_and3_2  u_read_window (.X(read_window), .A(wl_phase), .B(read_q), .C(RST_N));
 
     // precharge, off from the clock edge until the gap has run out
     sg13g2_or2_1  u_bitline_window (.X(bitline_window), .A(gclk), .B(gap[GAP_CELLS]));

@@ -9,7 +9,7 @@ T {M7 Wp 4.00, two fingers, M8 Wn 0.50: detector skewed high, trips early on the
 T {M1, M2 Wn 8.00 in series, four fingers: fast fall of sae_n, the edge that fires sae} -200 300 0 0 0.2 0.2 {}
 T {rbl_done on the top NMOS: it arrives last, read_window is settled before the word line} -200 320 0 0 0.2 0.2 {}
 T {M3, M4 Wp 2.00: only release sae, at the end of the word-line phase} -200 340 0 0 0.2 0.2 {}
-T {M5 Wp 32.00, sixteen fingers: 16 sense amplifier tails and 120 fF of sae wire, 0.15 ns at ss, 125 C} -200 360 0 0 0.2 0.2 {}
+T {M5 Wp 28.00 L 0.14, fourteen fingers: 242 fF of sense amplifiers and sae wire within 0.15 ns at ss, 125 C. L 0.14 leaks 0.17 uA less at ff, 125 C than 32/0.13} -200 360 0 0 0.2 0.2 {}
 T {M6 Wn 4.00: pulls sae low before precharge, about 1 ns later} -200 380 0 0 0.2 0.2 {}
 C {ipin.sym} -380 -270 0 0 {name=p1 lab=rbl}
 C {ipin.sym} -380 -240 0 0 {name=p2 lab=read_window}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 20 90 0 1 {name=l13 lab=stack}
 C {lab_pin.sym} -20 120 0 0 {name=l14 lab=read_window}
 C {lab_pin.sym} 20 150 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 120 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -120 0 0 {name=M5 l=0.13u w=32.00u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -120 0 0 {name=M5 l=0.14u w=28.00u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -150 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 380 -120 0 0 {name=l18 lab=sae_n}
 C {lab_pin.sym} 420 -90 0 1 {name=l19 lab=sae}

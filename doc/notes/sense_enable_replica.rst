@@ -57,3 +57,21 @@ loads. With twelve active cells, which load rwl too, the dummy row was
 dropped: rwl now carries the twelve active cells and the estimated wire of 16
 columns, and its 90% point comes 5 to 15 ps after a real word line's at every
 corner (same runs as above).
+
+4. Failure: standby current near its limit
+==========================================
+
+With the driver's output PMOS at 32 um and 0.13 um, and D taken on writes
+through a multiplexer ahead of each data flip-flop, the standby current at
+ff, 1.32 V, 125 C rose from 8.66 to 9.68 uA against the limit of 10 uA
+(`signoff sim signoff/forbit.toml standby --corner ff --at temp=125`,
+2026-12-26). At that corner the driver leaks 0.51 uA where the buf_8 it
+replaced leaked 0.15 uA, and each multiplexer 33 nA, 0.53 uA for the sixteen
+(operating points of each cell alone at ff, 1.32 V, 125 C).
+
+Fix. The data flip-flops take D behind a second kit clock gate, opened by EN
+and WE, in place of the multiplexers, which also stops their clock on reads.
+The output PMOS is 28 um at 0.14 um, which leaks 0.34 uA. In the replica
+bench at ss, 1.08 V, 125 C, sae then comes 0.131 ns after the detector, where
+32/0.13 um gave 0.123 ns and 32/0.15 um 0.136 ns (copies of the replica deck
+with each size, 2026-12-26).

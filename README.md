@@ -14,7 +14,7 @@ netlists.
 The array has 16 rows of 16 bitcells, one word a row, with no column
 multiplexer. A replica column at the far end of the word lines discharges its
 bitline through twelve cells that always read 0. A skewed inverter on it is
-the detector, and a NAND2 and a 32 um inverter beside it drive sense enable
+the detector, and a NAND2 and a 28 um inverter beside it drive sense enable
 into the 16 sense amplifiers, gated by a read window from the sequencer that
 opens before the word line rises. Sense timing therefore follows the cell
 current over process, supply and temperature, and the sense amplifiers fire
