@@ -108,29 +108,28 @@ def test_midrail_output_counts_as_error(tmp_path):
     assert readback.read_errors(vectors, [(0, 25e-9, 0x0000)], SUPPLY)[0] == 1
 
 
+def write_levels(path, levels):
+    """A cells file of constant vectors, each at its fraction of SUPPLY."""
+    grid = np.linspace(0, 1e-7, 11)
+    columns = [grid] + [np.full_like(grid, level * SUPPLY) for level in levels.values()]
+    np.savetxt(path, np.column_stack(columns), header="time " + " ".join(levels), comments="")
+
+
 def test_midrail_storage_node_is_found(tmp_path):
     path = tmp_path / "cells.txt"
-    grid = np.linspace(0, 1e-7, 11)
-    data = np.column_stack([grid, np.full_like(grid, SUPPLY), np.full_like(grid, SUPPLY),
-                            np.full_like(grid, 0.55 * SUPPLY)])
-    np.savetxt(path, data, header="time v(vdda) xdut.xcol0.xcell0_q xdut.xcol0.xcell1_q", comments="")
+    write_levels(path, {"v(vdda)": 1, "xdut.xcol0.xcell0_q": 1, "xdut.xcol0.xcell1_q": 0.55})
     assert readback.midrail_nodes(readback.load(path), 5e-8, SUPPLY) == ["xdut.xcol0.xcell1_q"]
 
 
 def test_midrail_bitline_is_no_storage_node(tmp_path):
     path = tmp_path / "cells.txt"
-    grid = np.linspace(0, 1e-7, 11)
-    data = np.column_stack([grid, np.full_like(grid, SUPPLY), np.full_like(grid, SUPPLY),
-                            np.full_like(grid, 0.5 * SUPPLY)])
-    np.savetxt(path, data, header="time v(vdda) xdut.xcol3.xcell2_q xdut.bl3", comments="")
+    write_levels(path, {"v(vdda)": 1, "xdut.xcol3.xcell2_q": 1, "xdut.bl3": 0.5})
     assert readback.midrail_nodes(readback.load(path), 5e-8, SUPPLY) == []
 
 
 def test_no_storage_node_fails(tmp_path):
     path = tmp_path / "cells.txt"
-    grid = np.linspace(0, 1e-7, 11)
-    data = np.column_stack([grid, np.full_like(grid, SUPPLY), np.full_like(grid, SUPPLY)])
-    np.savetxt(path, data, header="time v(vdda) xdut.bl3", comments="")
+    write_levels(path, {"v(vdda)": 1, "xdut.bl3": 1})
     with pytest.raises(readback.ReadbackError):
         readback.midrail_nodes(readback.load(path), 5e-8, SUPPLY)
 
