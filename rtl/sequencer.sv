@@ -64,7 +64,7 @@ module sequencer (
     // The data registers take D on writes only, behind a second gate.
     // Loaded on a read, d and d_n at the write drivers moved after
     // precharge had let go of the bitlines and pushed them by up to 63 mV
-    // in the direction of D. The gate leaks less than a multiplexer a bit
+    // in the direction of D. One gate leaks less than sixteen multiplexers
     // and stops their clock on reads. It hangs off gclk, not CLK, so it
     // sees no clock in standby.
     sg13g2_lgcp_1 u_write_gate (.GCLK(write_gclk), .CLK(gclk), .GATE(WE));
