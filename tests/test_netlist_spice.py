@@ -233,7 +233,8 @@ def test_routed_sequencer_keeps_kit_cells():
              if line.startswith("X")]
     assert cells.count("sg13g2_dlygate4sd3_1") == 5
     assert cells.count("sg13g2_dlygate4sd1_1") == 2
-    assert cells.count("sg13g2_lgcp_1") == 1
+    # the access clock gate and the write gate of the data registers
+    assert cells.count("sg13g2_lgcp_1") == 2
 
 
 # -----------------------------------------------------------------------------
