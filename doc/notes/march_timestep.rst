@@ -49,6 +49,34 @@ flow's wire capacitance, so the rerun was not the same circuit. The deck cut
 at 100 ns also passed as it was and with maxord=2, method=trap or
 rshunt=1e12, so none of those options is shown to help. The kit's own ngspice
 start-up file notes that KLU does not yet work for every simulation, and
-every macro testbench uses it. The cause is not traced and nothing was
-changed for it. Any such run in CI stops that run, which fails its rows, and
-is not retried.
+every macro testbench uses it. The next section gives what was found
+later and the fix.
+
+5. Cause and fix
+================
+
+The CI run of commit 77571f4 (2026-12-26) stopped the access bench at ss,
+1.08 V, -40 C at 92.91 ns (trouble with node d5), in both of its runs of that
+deck, and a copy of the deck stopped there again (trouble with xdut.d_q0), so
+on one netlist the failure repeats. It comes 2.9 ns after the clock edge of a
+read, while the 16 sense amplifiers resolve together, and every node that
+ngspice has named (d0, d5, d_q0, and a leaf of the data registers' clock
+tree) rests at 0 V in a read. Such a node converges on vntol alone, 1 uV by
+default. On copies of the failing deck run to the end:
+
+=================================  =========================================
+Options added                      Result
+=================================  =========================================
+none                               stops at 92.91 ns
+gmin=1e-10                         stops at 92.91 ns
+sparse solver in place of KLU      stops at 192.9 ns, 16% slower at tt
+method=trap                        passes, sae 22 ps later than the others
+rshunt=1e12                        passes
+vntol=1e-5 abstol=1e-11            passes
+vntol=5e-5 abstol=1e-11            passes
+=================================  =========================================
+
+The last three agree to 0.01 ns on the access time and to 0.05 mV on the
+differential at sae. The macro testbenches now set vntol to 10 uV and
+abstol to 10 pA, which changes no figure at tt to four digits and adds no
+element to the circuit.
