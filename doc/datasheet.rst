@@ -19,11 +19,15 @@ standard cells, simulated as their transistor netlists.
 
 The array has one word a row and no column multiplexer. A read opens one word
 line for the high phase of CLK. A replica column at the far end of the word
-lines discharges its bitline through four cells that always read 0, and the
-inverter on it starts sense enable, so the sense point follows the cell
-current over process, supply and temperature. A write drives both bitlines
-of every column from cross-coupled drivers while the word line is high and
-until precharge starts.
+lines discharges its bitline through twelve cells that always read 0. A
+skewed inverter on it is the detector, and a NAND2 and an inverter beside it
+drive sense enable into the 16 sense amplifiers once the sequencer's read
+window is open, so the sense point follows the cell current over process,
+supply and temperature and the amplifiers fire at 170 to 500 mV of bitline
+differential. A write drives both bitlines of every column from
+cross-coupled drivers while the word line is high and until precharge
+starts. D is registered on writes only, so the write drivers hold still
+while a read's bitlines float.
 
 ::
 
@@ -32,13 +36,15 @@ until precharge starts.
               +---------v----------+  a_q[3:0]  +-------------+  WL[15:0]
               |  sequencer (SV on  |----------->| row decoder |-----------+
               |  sg13g2 std cells) |  wl_en     | predecode + |           |
-              +--+----+----+----+--+----------->| NAND3 + INV |   +-------v-------+  RWL  +---------+
-                 |    |    |    ^               +-------------+   | 16 x 16 array |<------| replica |
-           pre_n |  we_en sae   | rbl_done                        | of bitcells   |       | column  |
-                 |    |    |    +---------------------------------| (VDDA)        |       | (VDDA)  |
-                 v    v    v                                      +-------+-------+       +---------+
-              +--------------------------------------------------------+  BL/BLB x 16
-              | 16 column peripheries: precharge and equalizer,        |
+              +--+----+-------+----+----------->| NAND3 + INV |   +-------v-------+  RWL  +-----------+
+                 |    |       |                 +-------------+   | 16 x 16 array |<------| replica   |
+           pre_n |  we_en     | read_window                       | of bitcells   |       | column,   |
+                 |    |       |                                   | (VDDA)        |       | detector, |
+                 |    |       |                                   +-------+-------+       | sae driver|
+                 |    |       +---------------------------------------------------------->| VDDA cells|
+                 v    v                                                                   +-----+-----+
+              +--------------------------------------------------------+  BL/BLB x 16         | sae
+              | 16 column peripheries: precharge and equalizer,        |<---------------------+
               | cross-coupled write driver, latch-type sense amplifier |
               +---------------------------+----------------------------+
                                           | out/outb x 16
@@ -78,12 +84,14 @@ A cycle starts at the rising edge of CLK, at which EN, WE, A and D are
 registered. The diagram shows a read of word k, a write of word j and a
 standby cycle. Precharge is on while pre_n is low. It stops at the rising
 edge of an enabled cycle and stays on through standby. The word line follows
-the high phase of CLK, two delay cells late, so that the address has settled
-through the decoder first. Sense enable rises once the replica bitline has
-crossed its detector (rbl_done) and falls with the word line. Precharge
+the high phase of CLK, three delay cells late, so that the address has settled
+through the decoder first. In a read the sequencer opens the read window
+with the word-line phase, ahead of the word line itself. Sense enable rises
+once the replica bitline has crossed its detector (rbl_done) inside that
+window, and falls when the window closes with the word line. Precharge
 returns two delay cells after the word line has fallen, and the write drivers
 (we_en) stay on until then. Q changes once the sense amplifiers have latched
-and holds until the next read.
+and holds until the next read. The data registers load only in a write.
 
 ::
 
@@ -93,7 +101,8 @@ and holds until the next read.
     A, D      X=== k ==============X===== j, data =========X==== any ===========
     pre_n     __/~~~~~~~~~~~~~~~~\______/~~~~~~~~~~~~~~~~\______________________
     wl_en     ____/~~~~~~~~~~~\___________/~~~~~~~~~~~\_________________________
-    rbl_done  ______/~~~~~~~~~~~~\______________________________________________
+    read_win  ___/~~~~~~~~~~~~\_________________________________________________
+    rbl_done  ______/~~~~~~~~~~~~\_________/~~~~~~~~~~~~~~\______________________
     sae       _______/~~~~~~~~\_________________________________________________
     we_en     ____________________________/~~~~~~~~~~~~~~\______________________
     Q         == old ===X=== word k ============================================
@@ -111,20 +120,57 @@ Parameter               Value    Run
 Clock period            20 ns    Every macro testbench (50 MHz)
 CLK high time, minimum  10 ns    Every macro testbench
 CLK low time, minimum   8 ns     duty bench, CLK high for 12 ns at ss, 1.08 V, 125 C
-Input setup to CLK      5 ns     Flow constraint, register setup slack 3.06 ns
-Input hold after CLK    2 ns     Flow constraint, hold slack 1.26 ns
+Input setup to CLK      5 ns     Flow constraint, register setup slack 2.90 ns
+Input hold after CLK    2 ns     Flow constraint, hold slack 1.09 ns
 RST_N low pulse         3 ns     events bench, resets 3 ns long in a write and a read, tt
-Precharge window        7.16 ns  sequencer_timing at ss, 1.08 V, 125 C, 50% duty
+Precharge window        7.03 ns  sequencer_timing at ss, 1.08 V, 125 C, 50% duty
 ======================  =======  ====================================================
 
-The flow figures are from ``make sequencer`` on 2026-12-26, and the precharge
-window from the CI run of section 4. The clock high time sets the word-line pulse, so a
+The flow figures and the precharge window are from the CI run of section 4. The clock high time sets the word-line pulse, so a
 shorter high time than 10 ns has not been run. The low time holds the
 precharge window, which stays above the 3 ns that the bitlines need with CLK
 high for 12 ns. The address must also settle through the decoder before the
 word line rises. The flow checks that a_q settles before wl_en by the
-decoder's delay plus 0.2 ns, and the routed sequencer passes with 0.381 ns to
-spare at the slow corner and 0.046 ns at the fast one.
+decoder's delay plus 0.2 ns (0.28 ns at the slow corner and 0.12 ns at the
+fast one, which the rows decoder_delay_slow and decoder_delay_fast hold the
+transistors to), and the routed sequencer passes with 0.330 ns to spare at
+the slow corner and 0.022 ns at the fast one.
+
+3.3 Sense timing
+----------------
+
+Sense enable is set by the replica column. Its twelve active cells discharge
+the replica bitline about twelve times as fast as one cell discharges a
+bitline, so the replica crosses its detector at roughly a twelfth of the
+swing, about 130 to 160 mV of bitline differential. The detector is a skewed
+inverter (PMOS 4 um, NMOS 0.5 um) that trips early on the falling replica
+bitline, and the sae driver (a NAND2 with the read window, then a 28 um
+inverter at 0.14 um) carries the edge into the 242 fF of the 16 sense
+amplifiers and the sae wire. The replica word line carries the twelve
+active cells and the estimated wire of 16 columns, so it rises like a real
+word line. The table gives the figures of the CI run of section 4.
+
+The table below gives the figures of the access bench (least and greatest
+differential at sae over the 16 columns and 11 reads, delay from the
+detector's output to sae) and of the replica bench (replica word line's 90%
+point after a real word line's).
+
+==================  =================  ================  ===============  ===========
+Corner              Differential, mV   sae after         rwl lag, ps      Access, ns
+                                       detector, ns
+==================  =================  ================  ===============  ===========
+tt, 1.2 V, 27 C     364.4 to 392.6     0.085             10.1             2.01
+ss, 1.08 V, -40 C   323.3 to 348.7     0.129             8.0              3.08
+ss, 1.08 V, 125 C   304.2 to 326.9     0.130             12.8             3.28
+ff, 1.32 V, -40 C   411.0 to 438.0     0.058             7.0              1.33
+sf, 1.08 V, -40 C   301.9 to 322.3     0.105             5.0              2.46
+fs, 1.08 V, 125 C   339.9 to 369.2     0.109             15.2             2.68
+==================  =================  ================  ===============  ===========
+
+The differential is least at sf and at ss, 125 C, where the cell current is
+least against the driver's delay, and greatest at ff, where each picosecond
+after the detector adds about 4 mV. It stays 130 mV above the floor of
+170 mV and 62 mV under the ceiling of 500 mV.
 
 4. Electrical characteristics
 =============================
@@ -132,63 +178,106 @@ spare at the slow corner and 0.046 ns at the fast one.
 The table gives every row of the specification with its limit, the figure,
 the corner at which the figure was taken and whether it comes from the model,
 the schematic or the extracted column. Every figure is from the CI run of
-commit 8fb0dc2 on 2026-12-26 (``.ci/run`` on a clean clone, ``signoff run``
-on both configurations, verdict SIGNOFF PASS for both), where the
-figure is the worst over the corners and samples that the row names. "Extracted
-column" means that the drawn column, as extracted by Magic (capacitance
-only), was simulated with every other block on its schematic and the
-sequencer as its transistor netlist.
+commit c95bb63 on 2026-12-26 (``.ci/run`` on a clean clone with an empty
+HOME, ``signoff run`` on both configurations), where the figure is the worst
+over the corners and samples that the row names. "Extracted column" means
+that the drawn column, as extracted by Magic (capacitance only), was
+simulated with every other block on its schematic and the sequencer as its
+routed transistor netlist with the flow's wire capacitance. Every row below
+was met in that run. Its verdict was SIGNOFF PASS for the column and SIGNOFF
+FAIL for the macro, only because two entries of the pending list named the
+stretch rows of the read error probability, which fail nothing; they now
+stand under the project's own keys.
 
 =======================  ======================  =====================  ==================  =========  ================
 Row                      Limit                   Where                  Figure              Source     Status
 =======================  ======================  =====================  ==================  =========  ================
 function_typical         0 bits read wrong       tt, 64-cycle march     0 bits              extracted  met
 function                 0 bits read wrong       all five corners       0 bits at each      extracted  met
-access_time              at most 6 ns            ss, 1.08 V, -40/125 C  3.49 ns at 125 C    extracted  met
+access_time              at most 6 ns            ss, 1.08 V, -40/125 C  3.28 ns at 125 C    extracted  met
 read_snm                 at least 50 mV          every corner, 1.08 V,  125.2 mV at ff      schematic  met
                          (mean - 3 sigma, 30)    125 C
 write_margin             at least 200 mV         every corner, 1.32 V,  399.7 mV at sf      schematic  met
                                                  -40 C
-far_end_write            written through 5 ns    ss, 1.08 V, -40 C      written             extracted  met
-                         RC
-active_power             at most 300 uW          tt, 50 MHz             172.3 uW            extracted  met
-standby_current          at most 10 uA           ff, 1.32 V, 125 C      8.66 uA             extracted  met
-model_agreement          within 15%              every corner           5.33% at ss         model      met
-sequencer_bench          0 failed checks         RTL, cocotb            0 of 149,728        RTL        met
+far_end_write            written through 5 ns    ss, 1.08 V, -40 C      written, tau        extracted  met
+                         RC                                             5.05 ns
+active_power             at most 300 uW          tt, 50 MHz             173.2 uW            extracted  met
+standby_current          at most 10 uA           ff, 1.32 V, 125 C      8.83 uA             extracted  met
+model_agreement          within 15%              every corner           9.08% at ss         model      met
+sequencer_bench          0 failed checks         RTL, cocotb            0 of 149,770        RTL        met
 sequencer_reset          0 unknown outputs       RTL, Icarus            0 bits              RTL        met
 sequencer_routing        0 violations            flow                   0                   flow       met
-sequencer_setup          slack at least 0        slow and fast, 5%      0.046 ns            flow       met
-sequencer_hold           slack at least 0        slow and fast, 5%      1.257 ns            flow       met
+sequencer_setup          slack at least 0        slow and fast, 5%      0.022 ns            flow       met
+sequencer_hold           slack at least 0        slow and fast, 5%      1.086 ns            flow       met
 retention_voltage        at most 600 mV          tt, 125 C, mean +      149.0 mV            schematic  stretch, met
                                                  3 sigma of 30
-read_error_probability   below 1e-9 per bit      worst corner           1.5e-30 at ss       model      stretch, met
+read_error_probability   below 1e-9 per bit      worst corner           1.0e-8 at ss        model      stretch, not met
 column_area              reported                drawn column           282.49 um2          layout     reported
 =======================  ======================  =====================  ==================  =========  ================
 
-The project's own rows, from the same run, hold the blocks to the budgets of
-the architecture (section 5, Budgets).
+The read error probability misses its stretch row at ss, 1.08 V, -40 C only
+(7.5e-13 at sf, lower elsewhere), and section 5 gives the reason. The access
+time at ss, 1.08 V, 125 C is 3.28 ns, within the specification's 6 ns but
+over the architecture's budget of 3.2 ns for this revision (3.08 ns at
+-40 C). Both stand in the pending list.
 
-=============================  =======================  =====================  ==================
-Row                            Bound                    Where                  Figure
-=============================  =======================  =====================  ==================
-standby_exit_and_reset         0 bits read wrong        tt                     0 bits
-sequencer_ordering             0 outputs wrong          RTL, Icarus            0
-precharge_window               at least 3 ns            ss, 1.08 V, 125 C      7.16 ns
-address_setup                  at least 0.2 ns          ff, ss                 0.344 ns at ff
-reads_at_60_percent_duty       0 bits read wrong        ss, 1.08 V, 125 C      0 bits
-cells_kept_at_60_percent_duty  0 cells changed          ss, 1.08 V, 125 C      0 cells
-decoder_one_hot                0 cycles wrong           every corner           0
-column_read_write              0 errors                 every corner           0
-replica_differential           at least 170 mV          every corner           266.7 mV at sf
-sense_offset_sigma             at most 15 mV            tt, ss, fs, 30 runs    10.72 mV at fs
-cell_read_current              at least 15 uA           ss, 1.08 V, -40 C      32.78 uA
-model_dv_at_sae                at least 170 mV          every corner           756 mV at sf
-replica_crossing               at most 0.5 ns           ss, -40 and 125 C      0.308 ns
-cell_current_spread            at most 12%              every corner           6.09% at ss
-bitline_capacitance            at most 30 fF            every corner           20.46 fF at ss
-replica_bitline_capacitance    at most 30 fF            every corner           19.15 fF at ff
-model_access_budget (stretch)  at most 3.5 ns           ss, -40 and 125 C      3.07 ns
-=============================  =======================  =====================  ==================
+The project's own rows, from the same run, hold the blocks to the budgets of
+the architecture (section 5, Budgets, and section 10).
+
+================================  =========================  =====================  ==================
+Row                               Bound                      Where                  Figure
+================================  =========================  =====================  ==================
+standby_exit_and_reset            0 bits read wrong          tt                     0 bits
+sequencer_ordering                0 outputs wrong            RTL, Icarus            0 of 246
+reads_after_complement            0 bits read wrong          tt, ff, sf, fs         0 bits
+reads_after_complement_slow       0 bits read wrong          ss, -40 and 125 C      0 bits
+sense_differential                170 to 500 mV, least       tt, ff, sf, fs         301.9 mV at sf,
+                                                                                    411.0 mV at ff
+sense_differential_slow           170 to 500 mV, least       ss, -40 and 125 C      304.2 mV at 125 C
+sense_differential_ceiling        at most 500 mV, greatest   tt, ff, sf, fs         438.0 mV at ff
+sense_differential_ceiling_slow   at most 500 mV, greatest   ss, -40 and 125 C      348.7 mV at -40 C
+sense_enable_after_detector       at most 0.15 ns            ss, 1.08 V, 125 C      0.130 ns
+replica_differential              170 to 500 mV              every corner           307.2 mV at sf,
+                                                                                    421.0 mV at ff
+replica_differential_slow_hot     170 to 500 mV              ss, 1.08 V, 125 C      312.8 mV
+replica_word_line_match           -30 to 30 ps               every corner           5.0 to 15.2 ps
+replica_word_line_match_slow_hot  -30 to 30 ps               ss, 1.08 V, 125 C      12.8 ps
+precharge_window                  at least 3 ns              ss, 1.08 V, 125 C      7.03 ns
+address_setup                     at least 0.2 ns            ff, ss                 0.342 ns at ff
+word_line_width                   9.5 to 11.9 ns             ss, -40 and 125 C      9.89 ns
+precharge_gap                     at least 0.3 ns            ff                     0.573 ns
+reset_order                       at least 0.2 ns            ff                     0.522 ns
+read_window_lead                  at least 0 ns              ff, -40 and 125 C      0.131 ns
+sense_enable_before_precharge     at least 0.1 ns            ff                     0.270 ns
+write_enable_on_writes            1                          ff, ss                 1
+sense_enable_on_reads             1                          ff, ss                 1
+standby_quiet                     1                          ff, ss                 1
+decoder_delay_slow                at most 0.28 ns            ss, 1.08 V, 125 C      0.269 ns
+decoder_delay_fast                at most 0.12 ns            ff                     0.112 ns
+reads_at_60_percent_duty          0 bits read wrong          ss, 1.08 V, 125 C      0 bits
+cells_kept_at_60_percent_duty     0 cells changed            ss, 1.08 V, 125 C      0 cells
+decoder_one_hot                   0 cycles wrong             every corner           0
+column_read_write                 0 errors                   every corner           0
+sense_offset_sigma                at most 15 mV              tt, ss, sf, 30 runs    9.62 mV at tt
+cell_read_current                 at least 15 uA             ss, 1.08 V, -40 C      32.78 uA
+model_dv_at_sae                   at least 170 mV            every corner           281.2 mV at sf
+replica_crossing                  at most 0.5 ns             ss, -40 C              0.318 ns
+replica_crossing_hot              at most 0.5 ns             ss, 125 C              0.301 ns
+cell_current_spread               at most 12%                every corner           6.09% at ss
+bitline_capacitance               at most 30 fF              every corner           20.46 fF at ss
+replica_bitline_capacitance       at most 30 fF              every corner           21.16 fF at ff
+model_access_budget (stretch)     at most 3.5 ns             ss, -40 and 125 C      2.68 ns at 125 C
+================================  =========================  =====================  ==================
+
+The offset runs on the extracted column with its write driver's d input
+switching 0.2 ns before sae, a late D edge that the macro no longer makes
+on a read. That edge moves the offset's mean by about 40 mV but not its
+sigma. The bounds of the timing rows come from what each event must leave
+to the next: the word line must stay up long enough for the far-end write
+(it failed at 7.5 ns and held at 8.0 ns of wl_en at ss, -40 C in copies of
+the far-end write deck) and short enough for 3 ns of precharge with CLK high
+for 12 ns, and the decoder rows hold the transistors to the delays that the
+flow's address check assumes.
 
 5. Margins under mismatch
 =========================
@@ -221,13 +310,27 @@ The read error probability per bit adds the sense offset, the cell's read
 current spread, the replica's spread and a noise term. The noise term is
 taken from .noise of the sense amplifier held at its trip point, integrated
 up to half the inverse of its sensing time. ngspice has no periodic noise
-analysis, so it is an estimate, and with the input pair biased at the
-precharge level it is likely high (24 to 46 mV rms). The worst point of the
-model grid is ss, 1.08 V, -40 C with a differential of 800 mV at sense
-enable, where P_err is 1.5e-30 per bit against the budget of 1e-12.
+analysis, so it is an estimate. Held at its trip point the latch gives the
+gain of its loop rather than the noise of a read (design review case R19), so
+the term is high (24.5 to 46.9 mV rms in the CI run of section 4). While the
+first revision sensed at 0.7 to 1 V this did not matter. With sense enable
+now at the replica's 300 mV, the model gives 1.0e-8 per bit at ss, 1.08 V,
+-40 C (differential 301 mV, offset sigma 12.3 mV, noise 46.9 mV, current
+spread 6.1%, replica spread 10.9 mV) and 7.5e-13 at sf, against the
+specification's stretch of 1e-9 and the budget of 1e-12. The noise taken at
+the sensing phase is the next step of the revision, and both stand in the
+pending list. The margin sweep in the table above is from the first
+revision's sense amplifier bench; the offset row of section 4 is the present
+one.
 
 6. Supply and temperature
 =========================
+
+The records of this section were made before sense enable was moved to the
+replica column and its driver. They show the first revision, which sensed at
+0.70 to 0.99 V of differential through the sequencer's gates, and they have
+not been rerun on the present design. The access row of section 4 and the
+sense timing of section 3.3 are the present figures.
 
 The access testbench (two writes and four reads, far and near words) was run
 at ss, tt and ff over 1.08, 1.2 and 1.32 V and -40, 27 and 125 C, 27 runs of
@@ -309,7 +412,8 @@ is no loop whose stability or start-up must be shown.
 10. Not yet built
 =================
 
-The items below are not part of this revision.
+The items below are not part of this revision. The review cases among them
+stand in the pending list of the sign-off.
 
 * The VDDA-ready input of the retention revision (design review case DR9),
   which holds wl_en low until VDDA is within 100 mV of VDD. This revision has
@@ -317,3 +421,13 @@ The items below are not part of this revision.
 * Layout of the replica column, the row decoder, the output latches and the
   placement of the routed sequencer beside the array. Only the column is
   drawn, and the macro's area is an estimate.
+* The model's comparison with the extracted column at fixed times after the
+  word line and on the time of sae, its chain bench loaded with the real
+  fan-out (design review case R18), and its noise term taken at the sensing
+  phase of the sense amplifier (R19). Until then the model's read error
+  probability uses the noise of the latch held at its trip point and misses
+  its stretch rows (section 5).
+* The drawn array: 16 abutted columns DRC-clean at their seams (R20), their
+  coupling in the macro benches (R21) and the replica column drawn and
+  extracted with the core (R26).
+* The retention mode (R27, R28).

@@ -36,7 +36,8 @@ The table below lists every finding, its severity, the fix and its coverage.
      - Fix
      - Test or run and result
    * - DR1
-     - The model places sense enable at the replica threshold, but the detector,
+     - The model places sense enable at the replica threshold, but the
+       detector,
        sae gate and driver add about 0.4 ns at ss, so the model's bitline
        differential is far below the macro's.
      - serious
@@ -286,7 +287,9 @@ The table below lists every finding, its severity, the fix and its coverage.
        reads_after_complement_slow_hot (ss, 1.08 V, 125 C), 0 bits wrong;
        the directed Icarus testbench checks d_q against the last written
        word through reads, and the cocotb bench loads its d_q model on
-       writes only. RESULT_R13
+       writes only. In the CI run of commit c95bb63, 2026-12-26: 0 bits wrong
+       at tt, ff, sf and fs and at ss, -40 and 125 C; the least differential at
+       sae over those reads 301.9 mV (sf).
    * - R14
      - sae followed the replica detector through the sequencer's AND4 and a
        buf_8, 0.49 ns at ss, 125 C, so the sense amplifiers saw 0.70 to
@@ -303,7 +306,10 @@ The table below lists every finding, its severity, the fix and its coverage.
        the access bench, 170 to 500 mV, every corner),
        sense_enable_after_detector (at most 0.15 ns at ss, 125 C),
        replica_differential and replica_word_line_match (replica bench at
-       every corner and at ss, 125 C). RESULT_R14
+       every corner and at ss, 125 C). In the CI run of commit c95bb63,
+       2026-12-26: 301.9 to 438.0 mV at sae over every corner and ss, 125 C;
+       sae 0.130 ns after the detector at ss, 125 C; the replica bench 307.2 to
+       421.0 mV, and rwl 5.0 to 15.2 ps after a real word line.
    * - R15
      - The routed sequencer netlist had no wire capacitance, and the undrawn
        wires (rbl_done, the a_q and d_q buses, out and outb) had no estimate.
@@ -315,22 +321,36 @@ The table below lists every finding, its severity, the fix and its coverage.
        the undrawn wires"). rbl_done now stays beside the detector.
      - Unit tests of the SPEF reading (tests/test_netlist_spice.py). The
        access and sequencer_timing rows run on the loaded netlist in every
-       CI. RESULT_R15
+       CI. In the CI run of commit c95bb63, 2026-12-26: access_time 3.08 and
+       3.28 ns at ss, -40 and 125 C (3.08 ns at 125 C on the same bench before
+       the wire loads, commit 2735a51); decoder_delay_slow 0.269 ns,
+       decoder_delay_fast 0.112 ns, which raised the delays typed into the
+       flow's address check to 0.28 and 0.12 ns.
    * - R16
      - The sequencer timing testbench stood two delay cells and a latch in
        for the replica column, and five of its figures had no row.
      - moderate
      - The testbench drives the real replica column from the row decoder's
        rwl, and its sae drives the 16 sense amplifier loads.
-     - RESULT_R16
+     - Own rows word_line_width (9.5 to 11.9 ns), precharge_gap, reset_order,
+       read_window_lead, sense_enable_before_precharge, write_enable_on_writes,
+       sense_enable_on_reads, standby_quiet, decoder_delay_slow and
+       decoder_delay_fast, and stretch rows on the clock-to-wl_en and reset
+       delays, all met in the CI run of commit c95bb63, 2026-12-26 (reset_order
+       0.522 ns, read_window_lead 0.131 ns at ff).
    * - R17
      - The offset testbench ran tt, ss and fs, fed the amplifier from ideal
        DC through 1 MOhm onto 18 fF without the write driver, and
        benches/model_dc.sp joined the bitcell and the replica column through
        a controlled source.
      - moderate
-     - RESULT_R17_FIX
-     - RESULT_R17
+     - The offset testbench sets its differential on the extracted column's own
+       bitlines through 1 MOhm, with the column's write driver and its d input
+       switching 0.2 ns before sae, at tt, ss and sf. benches/model_dc.sp
+       sweeps the bitcell and the replica column each from its own source.
+     - sense_offset_sigma over 30 samples in the CI run of commit c95bb63,
+       2026-12-26: 9.62 mV (tt), 8.69 mV (ss), 9.44 mV (sf), against 15 mV. The
+       late d edge moves the mean by about 40 mV and not the sigma.
    * - R18
      - The model's agreement row cannot tell a good model from a bad one.
      - serious
@@ -355,13 +375,15 @@ The table below lists every finding, its severity, the fix and its coverage.
      - minor
      - The README's results section opens with a table of the
        specification's rows, naming the run.
-     - RESULT_R22
+     - The README opens with the table, from the CI run of commit c95bb63,
+       2026-12-26.
    * - R23
      - The whole CI took 175 to 212 CPU-minutes against a budget of 150.
      - moderate
      - The march at tt was traced with ngspice's rusage (a copy of its run
        deck on commit 2735a51 with `rusage all` after the run, 2026-12-26).
-       Of its 1,545 s, 1,420 s is matrix load, the evaluation of about 4,000 PSP
+       Of its 1,545 s, 1,420 s is matrix load, the evaluation of about 4,000
+       PSP
        devices at each of 63,741 iterations (4.5 a timepoint, 25% of
        timepoints rejected on truncation error, none on the iteration
        limit). No event of the cycle stands out: 69 accepted timepoints
@@ -374,21 +396,27 @@ The table below lists every finding, its severity, the fix and its coverage.
        iterations by 21% but moved sae by 5 ps and the differential by
        10 mV, and looser vntol and abstol saved 2 to 3%, so neither was
        taken.
-     - RESULT_R23
+     - The whole CI of the CI run of commit c95bb63, 2026-12-26: 13,639 s of
+       CPU time (227 minutes) and 2,123 s on 8 cores, over the budget of 150
+       minutes and the aim of 30; ci_cpu_time stands in the pending list with
+       these figures. Own rows at ss now take the temperatures of the locked
+       rows' runs, so no bench is run twice at ss, -40 C.
    * - R24
      - A 150 mV floor for the differential at sae lies below the rows already
        met and the error budget.
      - serious
      - The floor is 170 mV and the ceiling 500 mV.
      - Own rows sense_differential and replica_differential hold both.
-       RESULT_R24
+       Met in the CI run of commit c95bb63, 2026-12-26: least 301.9 mV,
+       greatest 438.0 mV.
    * - R25
      - The sequencer's gates cannot bring sae within 0.15 ns of the
        detector.
      - serious
      - sae comes from the NAND2 and inverter beside the detector, gated by an
        early read window; the access budget is 3.2 ns.
-     - Own row sense_enable_after_detector. RESULT_R25
+     - Own row sense_enable_after_detector. 0.130 ns at ss, 1.08 V, 125 C in
+       the CI run of commit c95bb63, 2026-12-26.
    * - R27, R28
      - Retention can start under an open word line, and a 2 uA retention
        goal cannot be met with VDD at its level.

@@ -9,6 +9,29 @@ above them are hand-written SPICE, and the sequencer is SystemVerilog
 synthesised onto the kit's standard cells and simulated as their transistor
 netlists.
 
+The table below gives every row of the specification with its figure, from
+the CI run of commit c95bb63 on 2026-12-26 (section 3). "Extracted" is the
+macro with the drawn column as Magic extracts it and the routed sequencer
+with the flow's wire capacitance, every other block on its schematic.
+
+| Row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| function_typical | 0 bits read wrong | 0 bits | tt, 64-cycle march | extracted |
+| function | 0 bits read wrong | 0 bits at each | all five corners | extracted |
+| access_time | at most 6 ns | 3.28 ns | ss, 1.08 V, 125 C (3.08 ns at -40 C) | extracted |
+| read_snm | at least 50 mV, mean - 3 sigma | 125.2 mV | ff, 1.08 V, 125 C | schematic |
+| write_margin | at least 200 mV | 399.7 mV | sf, 1.32 V, -40 C | schematic |
+| far_end_write | written through 5 ns RC | written, tau 5.05 ns | ss, 1.08 V, -40 C | extracted |
+| active_power | at most 300 uW | 173.2 uW | tt, 1.2 V, 27 C | extracted |
+| standby_current | at most 10 uA | 8.83 uA | ff, 1.32 V, 125 C | extracted |
+| model_agreement | within 15% | 9.08% | ss, 1.08 V, -40 C | model |
+| sequencer_bench | 0 failed checks | 0 of 149,770 | RTL | cocotb |
+| sequencer_reset | 0 unknown outputs | 0 | RTL | Icarus |
+| sequencer_routing, setup, hold | 0 violations, slack at least 0 | 0, 0.022 ns, 1.086 ns | slow and fast, 5% derate | flow |
+| retention_voltage (stretch) | at most 600 mV, mean + 3 sigma | 149.0 mV | tt, 125 C | schematic |
+| read_error_probability (stretch) | below 1e-9 per bit | 1.0e-8, not met | ss, 1.08 V, -40 C | model |
+| column_area | reported | 282.49 um2 | drawn column | layout |
+
 ## 1. Design
 
 The array has 16 rows of 16 bitcells, one word a row, with no column
@@ -86,28 +109,37 @@ edge of CLK.
 
 ## 3. Results
 
-The datasheet in doc/ gives every row of the specification with
-its limit, figure, corner, run and source, together with the timing, the
-margins under mismatch, the supply-temperature grids and the area. Its
-figures are from the CI run of commit 8fb0dc2 on 2026-12-26 (`.ci/run` on a
-clean clone with an empty HOME, `signoff run` on both configurations), unless
-a row says otherwise. The verdict was SIGNOFF PASS for signoff/column.toml
-and SIGNOFF PASS for signoff/forbit.toml.
+The datasheet in doc/ gives every row of the specification and every own row
+with its limit, figure, corner, run and source, together with the timing,
+the sense timing at each corner, the margins under mismatch and the area.
+Its figures are from the CI run of commit c95bb63 on 2026-12-26 (`.ci/run`
+on a clean clone with an empty HOME, `signoff run` on both configurations),
+unless a row says otherwise. Every row of the specification and every own
+row was met in that run, except the stretch row on the model's read error
+probability. Its verdict was SIGNOFF PASS for signoff/column.toml and
+SIGNOFF FAIL for signoff/forbit.toml, only because the pending list named
+those stretch rows under their own keys, where signoff finds nothing failing;
+they now stand under the project's own keys.
 
-The whole CI took 2,018 s (34 minutes) on 8 cores and 12,742 s (212 minutes) of CPU time (user plus
-sys), against the architecture's 150 CPU-minutes and CI's 30-minute aim.
-Neither is met, and the CPU time stands in signoff/pending with its figures. The CI run of the commit
-before (1664276, with the sequencer's clock tree on CLK) took 11,776 s of CPU
-(196 minutes) and 1,825 s on 8 cores, and missed standby_current with
-12.42 uA. Each 64-cycle march with the routed sequencer takes about 24 CPU
-minutes at reltol 1e-3, where it took 14 with the synthesised sequencer at
-2e-3 (see the notes on the march timestep and on the address check).
+The sense amplifiers fire at 301.9 to 438.0 mV of bitline differential over
+the corners, 0.058 to 0.130 ns after the replica detector, and the replica
+word line comes 5 to 15 ps after a real one. The access time at ss, 1.08 V,
+125 C fell from 3.49 to 3.28 ns, short of the architecture's 3.2 ns budget
+for this revision.
+
+The whole CI took 2,123 s (35 minutes) on 8 cores and 13,639 s (227 minutes)
+of CPU time (user plus sys), against the architecture's 150 CPU-minutes and
+CI's 30-minute aim. Neither is met, and the CPU time stands in
+signoff/pending with its figures. The five 64-cycle marches take 123 of those
+minutes. A march traced with ngspice's rusage spends 92% of its time
+evaluating the macro's 4,000 PSP devices, at 4.5 iterations a timepoint, with
+no single event standing out (design review record, R23).
 
 The planted faults were caught in the same run: the swapped sense outputs by
-access_time, sense enable on writes by sequencer_ordering, the clock gate on
-the registered enable by sequencer_bench, the replica bitline's wire typed
-ten times too large by the model's replica_crossing, and a bitline via left
-out at the sense amplifier by the column's LVS.
+access_time, the read window opened on writes by sequencer_ordering, the
+clock gate on the registered enable by sequencer_bench, the replica
+bitline's wire typed ten times too large by replica_bitline_capacitance, and
+a bitline via left out at the sense amplifier by the column's LVS.
 
 ## 4. Use
 
