@@ -119,7 +119,10 @@ row was met in that run, except the stretch row on the model's read error
 probability. Its verdict was SIGNOFF PASS for signoff/column.toml and
 SIGNOFF FAIL for signoff/forbit.toml, only because the pending list named
 those stretch rows under their own keys, where signoff finds nothing failing;
-they now stand under the project's own keys.
+they now stand under the project's own keys. The CI run of commit d3ab31b,
+the same design with this documentation and the pending list's keys moved,
+ended SIGNOFF PASS for both configurations (51 of 51 rows, 4 of 4 planted
+faults, 254 tests passed) in 2,180 s on 8 cores and 14,056 s of CPU time.
 
 The sense amplifiers fire at 301.9 to 438.0 mV of bitline differential over
 the corners, 0.058 to 0.130 ns after the replica detector, and the replica
