@@ -121,12 +121,9 @@ def falling_threshold(vin, vout, vdd):
         raise ModelError("detector transfer is not a rising sweep of its input")
     if vout[0] < 0.9 * vdd:
         raise ModelError("detector output does not start high")
-    below = np.nonzero(vout <= vdd / 2)[0]
-    if below.size == 0:
+    if not np.any(vout <= vdd / 2):
         raise ModelError("detector transfer has no falling crossing")
-    k = below[0]
-    fraction = (vdd / 2 - vout[k - 1]) / (vout[k] - vout[k - 1])
-    return float(vin[k - 1] + fraction * (vin[k] - vin[k - 1]))
+    return crossing_time(vin, -vout, -vdd / 2)
 
 
 def replica_delay_s(cell_current_a, rbl_capacitance_f, vdd_v, trip_v, replica_cells=4):

@@ -329,13 +329,18 @@ def number_of(text, where):
     return value
 
 
+def module_match(text, top):
+    """The module top: its body after the port list, then endmodule."""
+    match = re.search(r"\bmodule\s+\\?" + re.escape(top) + r"\b.*?;(.*?)(\bendmodule\b)", text, re.S)
+    if not match:
+        raise NetlistError(f"no module {top}")
+    return match
+
+
 def declared_nets(text, top):
     """Declared nets of a module and their ranges (None for one bit)."""
     text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
-    match = re.search(r"\bmodule\s+\\?" + re.escape(top) + r"\b.*?;(.*?)\bendmodule\b", text, re.S)
-    if not match:
-        raise NetlistError(f"no module {top}")
-    tokens = re.findall(r"\\\S+|[A-Za-z_][\w$]*|\d+|\S", match.group(1))
+    tokens = re.findall(r"\\\S+|[A-Za-z_][\w$]*|\d+|\S", module_match(text, top).group(1))
     nets = {}
     index = 0
     while index < len(tokens):
@@ -375,12 +380,9 @@ def find_nets(spef_nets, text, top, spef, verilog):
 
 def with_loads(text, top, spef_nets):
     """The netlist with one load cell on every SPEF net."""
-    match = re.search(r"\bmodule\s+\\?" + re.escape(top) + r"\b.*?(\bendmodule\b)", text, re.S)
-    if not match:
-        raise NetlistError(f"no module {top}")
     loads = [f"  (* keep *) {LOAD_PREFIX}{index} {LOAD_PREFIX}{index}_load (.A({net.verilog()}));"
              for index, net in enumerate(spef_nets)]
-    cut = match.start(1)
+    cut = module_match(text, top).start(2)
     return text[:cut] + "\n".join(loads) + "\n" + text[cut:]
 
 
