@@ -12,9 +12,9 @@ vsae sae_source 0 pwl(0 0 0.1n 0 0.2n {vdd})
 * The model bench repeats each *@repeat block once a sample, with @ as the
 * sample's index. Each sample has its own bitlines on the column's
 * capacitance behind 1 Mohm, so kick-back stays on them. dv@ is bl - blb.
-* The sense enable driver's 32 um PMOS drives 16 amplifiers and their sae
-* wire, which a buf_2 (2.24 um) into one amplifier and one column's wire
-* matches (sae rise 63 against 69 ps, 10 to 90%, at tt).
+* The sense enable driver drives 16 amplifiers and their sae wire, which a
+* buf_2 (2.24 um) into one amplifier and one column's wire matches (sae rise
+* 63 against 69 ps, 10 to 90%, at tt, with the driver's first 32 um PMOS).
 
 *@repeat
 vbl@  bl_source@  0 {vdd - (abs(dv@) - dv@) / 2}

@@ -297,7 +297,7 @@ The table below lists every finding, its severity, the fix and its coverage.
      - serious
      - The sequencer gives a read window only. sae comes from the leaf
        sae_driver beside the replica bitline: a skewed detector inverter, a
-       NAND2 with the read window and a 32 um inverter into the 16 sense
+       NAND2 with the read window and a 28 um inverter into the 16 sense
        amplifiers. The replica column has 12 active cells, and rwl carries
        them and the wire of 16 columns (note "Sense enable set by the
        replica").

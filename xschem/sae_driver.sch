@@ -10,7 +10,7 @@ T {M1, M2 Wn 8.00 in series, four fingers: fast fall of sae_n, the edge that fir
 T {rbl_done on the top NMOS: it arrives last, read_window is settled before the word line} -200 320 0 0 0.2 0.2 {}
 T {M3, M4 Wp 2.00: only release sae, at the end of the word-line phase} -200 340 0 0 0.2 0.2 {}
 T {M5 Wp 28.00 L 0.14, fourteen fingers: 242 fF of sense amplifiers and sae wire within 0.15 ns at ss, 125 C. L 0.14 leaks 0.17 uA less at ff, 125 C than 32/0.13} -200 360 0 0 0.2 0.2 {}
-T {M6 Wn 4.00: pulls sae low before precharge, about 1 ns later} -200 380 0 0 0.2 0.2 {}
+T {M6 Wn 4.00: pulls sae low before precharge, which starts 0.57 ns or more after the window closes} -200 380 0 0 0.2 0.2 {}
 C {ipin.sym} -380 -270 0 0 {name=p1 lab=rbl}
 C {ipin.sym} -380 -240 0 0 {name=p2 lab=read_window}
 C {opin.sym} -300 -210 0 0 {name=p3 lab=rbl_done}
