@@ -5,6 +5,7 @@
 * ============================================================================
 
 .include $ROOT/spice/row_decoder.spice
+.include $ROOT/spice/forbit.spice
 .include $ROOT/spice/replica_column.spice
 
 .csparam vsup = {vdd}
@@ -55,26 +56,20 @@ xbd14 d14   d_even_src vdd 0 sg13g2_buf_1
 xbd15 d15   d_odd_src  vdd 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
-* Sequencer and the macro's control drivers
+* Sequencer, control drivers and row decoder, as in the macro
 * ----------------------------------------------------------------------------
 
-xseq clk rst_n en we a0 a1 a2 a3
+xctl clk rst_n en we a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + a_q0 a_q1 a_q2 a_q3
 + d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15
-+ wl_en_seq pre_n_seq we_en_seq read_window vdd 0 sequencer
-
-xdrv_wl_en wl_en wl_en_seq vdd 0 sg13g2_buf_4
-xdrv_pre_n pre_n pre_n_seq vdd 0 sg13g2_buf_16
-xdrv_we_en we_en we_en_seq vdd 0 sg13g2_buf_8
++ wl_en pre_n we_en read_window
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl vdd 0 forbit_control
 
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-
-xdec a_q3 a_q2 a_q1 a_q0 wl_en
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ rwl vdd 0 row_decoder
 
 * replica column, which fires sae into the 16 column loads
 xrep rwl pre_n read_window rbl_done rbl sae vdd vdd 0 replica_column
@@ -102,29 +97,6 @@ cgate15 wl15 0 32.3f
 cwire_pre_n pre_n 0 17f
 cwire_we_en we_en 0 20f
 cwire_sae   sae   0 120f
-
-* the macro's estimated wire on the read window and the address and data buses
-cwire_read_window read_window 0 16.5f
-cwire_a_q0        a_q0        0 4f
-cwire_a_q1        a_q1        0 4f
-cwire_a_q2        a_q2        0 4f
-cwire_a_q3        a_q3        0 4f
-cwire_d_q0        d_q0        0 1.23f
-cwire_d_q1        d_q1        0 1.95f
-cwire_d_q2        d_q2        0 2.67f
-cwire_d_q3        d_q3        0 3.39f
-cwire_d_q4        d_q4        0 4.11f
-cwire_d_q5        d_q5        0 4.83f
-cwire_d_q6        d_q6        0 5.55f
-cwire_d_q7        d_q7        0 6.27f
-cwire_d_q8        d_q8        0 6.99f
-cwire_d_q9        d_q9        0 7.71f
-cwire_d_q10       d_q10       0 8.43f
-cwire_d_q11       d_q11       0 9.15f
-cwire_d_q12       d_q12       0 9.87f
-cwire_d_q13       d_q13       0 10.59f
-cwire_d_q14       d_q14       0 11.31f
-cwire_d_q15       d_q15       0 12.03f
 
 * column peripheries on held bitlines
 .subckt column_load pre_n we_en d sae vdd vss
@@ -163,7 +135,7 @@ xcolumn15 pre_n we_en d_q15 sae vdd 0 column_load
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(wl_en) v(pre_n) v(we_en) v(sae) v(a_q0) v(a_q1) v(a_q2) v(a_q3) v(wl15)
-+ v(xdec.low1) v(xdec.low2) v(xdec.high1) v(xdec.high2) v(read_window) v(rbl_done)
++ v(xctl.xdec.low1) v(xctl.xdec.low2) v(xctl.xdec.high1) v(xctl.xdec.high2) v(read_window) v(rbl_done)
 tran 0.1n 110n
 
 let vs = $&vsup
@@ -214,10 +186,10 @@ let settle_low2 = -1
 let settle_high1 = -1
 let settle_high2 = -1
 let wl_en_read = -1
-meas tran settle_low1  when v(xdec.low1)=$&half  fall=1 td=50n
-meas tran settle_low2  when v(xdec.low2)=$&half  rise=1 td=50n
-meas tran settle_high1 when v(xdec.high1)=$&half fall=1 td=50n
-meas tran settle_high2 when v(xdec.high2)=$&half rise=1 td=50n
+meas tran settle_low1  when v(xctl.xdec.low1)=$&half  fall=1 td=50n
+meas tran settle_low2  when v(xctl.xdec.low2)=$&half  rise=1 td=50n
+meas tran settle_high1 when v(xctl.xdec.high1)=$&half fall=1 td=50n
+meas tran settle_high2 when v(xctl.xdec.high2)=$&half rise=1 td=50n
 meas tran wl_en_read   when v(wl_en)=$&half      rise=1 td=50n
 let settled = settle_low1
 if settle_low2 > settled
