@@ -15,6 +15,8 @@ vsae sae_source 0 pwl(0 0 0.1n 0 0.2n {vdd})
 * The sense enable driver drives 16 amplifiers and their sae wire, which a
 * buf_2 (2.24 um) into one amplifier and one column's wire matches (sae rise
 * 63 against 69 ps, 10 to 90%, at tt, with the driver's first 32 um PMOS).
+* Each pair also carries the column's write driver, off and holding d at 0,
+* whose cross-coupled PMOS pull the bitlines as in a read.
 
 *@repeat
 vbl@  bl_source@  0 {vdd - (abs(dv@) - dv@) / 2}
@@ -26,6 +28,7 @@ cblb@ blb@ 0 {cbl}
 xbuffer_sae@ sae@ sae_source vdd 0 sg13g2_buf_2
 csae@ sae@ 0 {cwire_sae}
 xsense@ bl@ blb@ sae@ out@ outb@ vdd 0 sense_amp
+xwrite@ bl@ blb@ 0 0 vdd 0 write_driver
 *@end
 
 .option klu reltol=1e-3

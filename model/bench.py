@@ -8,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from model import spice
+from model import noise, spice
 from model.read_path import (CellCurrent, ModelError, ReadPath, edge_from_crossings, error_probability,
-                             falling_threshold)
+                             falling_threshold, replica_spread)
 from model.spice import SimulationError
 
 SAMPLES = 30
@@ -18,6 +18,9 @@ CELL_SEED = 7
 OFFSET_SEED = 11
 OFFSET_RANGE = 0.064
 OFFSET_STEPS = 7
+
+# dV is compared at these delays after the word line reaches 50%
+FIXED_DELAYS = (100e-12, 200e-12, 400e-12)
 
 # Flicker noise is integrated down to 1 kHz, about 20 us of reads at 50 MHz.
 # Slower drift is left to the offset.
@@ -77,11 +80,16 @@ def capacitances(run, trip):
 
 def chain(run, trip, c_bl, wires):
     values = run.deck("model_chain.sp", {"vtrip": trip, "cbl": c_bl, **wires})
-    names = ("t_clk", "t_wl_en", "t_wl_10", "t_wl_90", "t_rwl_10", "t_rwl_90", "t_trip", "t_sae", "t_out", "t_q")
+    names = ("t_clk", "t_wl_en", "t_wl_50", "t_wl_90", "t_rwl_50", "t_rwl_90", "t_trip", "t_sae", "t_out", "t_q")
     times = dict(zip(names, need(values, *names)))
     reference = times["t_wl_en"]
-    wl_start, wl_tau = edge_from_crossings(times["t_wl_10"] - reference, times["t_wl_90"] - reference)
-    rwl_start, rwl_tau = edge_from_crossings(times["t_rwl_10"] - reference, times["t_rwl_90"] - reference)
+
+    # The access devices conduct only above their threshold, near half the
+    # supply, so each edge is fitted through its 50% and 90% points. A fit
+    # through 10% and 90% runs 30 ps ahead of the driver's edge at 50%.
+    wl_start, wl_tau = edge_from_crossings(times["t_wl_50"] - reference, times["t_wl_90"] - reference, 0.5, 0.9)
+    rwl_start, rwl_tau = edge_from_crossings(times["t_rwl_50"] - reference, times["t_rwl_90"] - reference,
+                                             0.5, 0.9)
     return {
         "wl_start": wl_start, "wl_tau": wl_tau, "rwl_start": rwl_start, "rwl_tau": rwl_tau,
         "t_chain": times["t_sae"] - times["t_trip"],
@@ -90,6 +98,11 @@ def chain(run, trip, c_bl, wires):
         "t_sense": times["t_out"] - times["t_sae"],
         "t_output": times["t_q"] - times["t_sae"],
     }
+
+
+def access_time(timing, t_sae):
+    """Clock to wl_en from the chain run, the model's t_sae, then sae to Q."""
+    return timing["t_front"] + t_sae + timing["t_output"]
 
 
 def current_spread(run):
@@ -126,32 +139,55 @@ def sense_offsets(run, c_bl, wires):
 
 
 def sense_noise(run, t_sense):
-    """Input-referred noise at the trip point, integrated up to 1 / (2 t_sense).
+    """Input-referred noise just after sae rises, with its hand figure.
 
     ngspice has no periodic noise analysis, so this is an estimate from .noise
-    at one operating point of the clocked latch.
+    at one operating point of the clocked latch, its input phase.
     """
     values = run.deck("model_noise.sp")
-    (split,) = need(values, "latch_split")
-    if abs(split) > 0.01 * run.vdd:
-        raise SimulationError("model_noise: the latch left its trip point")
+    gm_m1, gm_m2, i_out, i_outb, temperature = need(values, "gm_m1", "gm_m2", "i_out", "i_outb",
+                                                     "temperature_c")
+    if min(i_out, i_outb) < 1e-6 or abs(i_out - i_outb) > 0.01 * max(i_out, i_outb):
+        raise SimulationError("model_noise: the input pair does not draw balanced current")
     spectrum = spice.table(run.folder / "noise.txt")
     frequency, density = spectrum["frequency_point"], spectrum["input_density"]
-    top = 1 / (2 * t_sense)
+
+    # Signal and noise are integrated over the same window, sae to a resolved
+    # output, so the band ends at 1 / (2 t_sense). The pair's noise counts
+    # mostly in the first 100 ps, which one operating point cannot resolve,
+    # and a time-varying check gave 1.1 to 1.4 times this figure.
+    top = noise.integration_band(t_sense)
     if frequency[0] > NOISE_LOW_HZ or frequency[-1] < top:
         raise SimulationError("model_noise: the spectrum does not span the sensing band")
-    band = (frequency >= NOISE_LOW_HZ) & (frequency <= top)
-    return float(np.sqrt(np.trapezoid(density[band] ** 2, frequency[band])))
+    sigma = noise.band_rms(frequency, density, NOISE_LOW_HZ, top)
+    hand = noise.pair_rms(gm_m1, gm_m2, temperature, NOISE_LOW_HZ, top)
+    return noise.NoiseFigure(sigma, hand, (gm_m1, gm_m2), NOISE_LOW_HZ, top)
 
 
 def column_read(run, wires):
     values = run.deck("model_column.sp", wires)
-    names = ("t_clk", "t_wl_en", "t_sae", "t_q", "bl_sae", "blb_sae", "q_open", "qb_open")
-    t_clk, t_wl_en, t_sae, t_q, bl_sae, blb_sae, q_open, qb_open = need(values, *names)
+    names = ("t_clk", "t_wl_en", "t_wl_50", "t_sae", "t_q", "bl_sae", "blb_sae", "q_open", "qb_open")
+    t_clk, t_wl_en, t_wl_50, t_sae, t_q, bl_sae, blb_sae, q_open, qb_open = need(values, *names)
     if q_open > 0.2 * run.vdd or qb_open < 0.8 * run.vdd:
         raise SimulationError("model_column: word 0 was not holding 0 when its word line rose")
+    trace = spice.table(run.folder / "dv_column.txt")
     return {"dv": blb_sae - bl_sae, "t_sae": t_sae - t_wl_en, "access": t_q - t_clk,
-            "t_wl_en": t_wl_en}
+            "t_wl_en": t_wl_en, "t_wl_50": t_wl_50 - t_wl_en,
+            "time": trace["time"] - t_wl_en, "trace": trace["dv_free"]}
+
+
+def fixed_time_errors(path, column):
+    """Model against the column without its sense amplifier, at delays after each word line reaches 50%."""
+    time, dv = path.differential()
+    model_50 = path.wl_start + path.wl_tau * np.log(2.0)
+    errors = {}
+    for delay in FIXED_DELAYS:
+        model = float(np.interp(model_50 + delay, time, dv))
+        actual = float(np.interp(column["t_wl_50"] + delay, column["time"], column["trace"]))
+        if actual <= 0:
+            raise ModelError(f"column bitlines show no differential {1e12 * delay:g} ps after the word line")
+        errors[delay] = (model, actual, 100 * abs(model - actual) / actual)
+    return errors
 
 
 def write_curves(run, path, t_sae, column):
@@ -188,17 +224,21 @@ def main():
     t_cross = path.replica_crossing()
     t_sae, dv, slope = path.at_sense_enable()
 
-    # replica spread: its active cells average their own mismatch
+    # replica spread and read error
     active = replica(run.vdd, run.vdd) / cell(run.vdd, run.vdd)
-    sigma_rep = slope * t_cross * s_rep / np.sqrt(max(active, 1.0))
+    sigma_rep = replica_spread(slope, t_cross, s_rep, active)
     p_error = error_probability(dv, mu_os, sigma_os, sigma_n, s_i, sigma_rep)
-    access = timing["t_front"] + t_sae + timing["t_output"]
+    access = access_time(timing, t_sae)
+    fixed = fixed_time_errors(path, column)
     write_curves(run, path, t_sae, column)
 
     figures = {
         "vcell_v": run.vdd,
         "dv_error_pct": 100 * abs(dv - column["dv"]) / column["dv"],
         "p_error": p_error,
+        "p_error_z": p_error.z,
+        "p_error_95": p_error.at_confidence(SAMPLES),
+        "p_error_z_95": p_error.at_confidence(SAMPLES).z,
         "dv_model_mv": 1000 * dv,
         "dv_column_mv": 1000 * column["dv"],
         "t_cross_ns": 1e9 * t_cross,
@@ -215,12 +255,27 @@ def main():
         "mu_os_mv": 1000 * mu_os,
         "sigma_os_mv": 1000 * sigma_os,
         "sigma_n_mv": 1000 * sigma_n,
+        "sigma_n_hand_mv": 1000 * sigma_n.hand,
+        "sigma_n_ratio": sigma_n / sigma_n.hand,
+        "gm_m1_us": 1e6 * sigma_n.gm[0],
+        "gm_m2_us": 1e6 * sigma_n.gm[1],
+        "noise_band_ghz": 1e-9 * sigma_n.high,
         "s_i_pct": 100 * s_i,
         "s_rep_pct": 100 * s_rep,
         "sigma_rep_mv": 1000 * sigma_rep,
+        "sigma_i_mv": 1000 * s_i * dv,
+        "read_spread_mv": 1000 * p_error.spread,
         "access_ns": 1e9 * access,
         "access_column_ns": 1e9 * column["access"],
+        "access_error_pct": 100 * abs(access - column["access"]) / column["access"],
+        "t_sae_error_pct": 100 * abs(t_sae - column["t_sae"]) / column["t_sae"],
+        "t_front_ns": 1e9 * timing["t_front"],
+        "t_output_ns": 1e9 * timing["t_output"],
     }
+    for delay, (model, actual, error) in fixed.items():
+        ps = round(1e12 * delay)
+        figures |= {f"dv_{ps}ps_model_mv": 1000 * model, f"dv_{ps}ps_column_mv": 1000 * actual,
+                    f"dv_{ps}ps_error_pct": error}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -228,6 +283,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, ModelError, KeyError, OSError) as problem:
+    except (SimulationError, ModelError, KeyError, OSError, ValueError) as problem:
         sys.stderr.write(f"model bench failed: {problem}\n")
         sys.exit(1)

@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.stats import norm
+from scipy.stats import chi2, norm
 
 
 class ModelError(Exception):
@@ -24,12 +24,12 @@ def word_line_voltage(time, vdd, tau, start=0.0):
     return np.where(elapsed > 0, vdd * -np.expm1(-np.clip(elapsed, 0, None) / tau), 0.0)
 
 
-def edge_from_crossings(time_10, time_90):
-    """start and tau of the exponential through the 10% and 90% points."""
-    if not time_90 > time_10:
-        raise ModelError(f"word-line 90% point {time_90:g} s is not after its 10% point {time_10:g} s")
-    tau = (time_90 - time_10) / np.log(9.0)
-    return time_10 - tau * np.log(10.0 / 9.0), tau
+def edge_from_crossings(time_low, time_high, low=0.1, high=0.9):
+    """start and tau of the exponential through the low and high fractions of its swing."""
+    if not time_high > time_low:
+        raise ModelError(f"word-line {high:.0%} point {time_high:g} s is not after its {low:.0%} point {time_low:g} s")
+    tau = (time_high - time_low) / np.log((1 - low) / (1 - high))
+    return time_low + tau * np.log(1 - low), tau
 
 
 # -----------------------------------------------------------------------------
@@ -136,12 +136,53 @@ def replica_delay_s(cell_current_a, rbl_capacitance_f, vdd_v, trip_v, replica_ce
 # -----------------------------------------------------------------------------
 
 def read_spread(dv, sigma_os, sigma_n, s_i, sigma_rep):
-    return np.sqrt(sigma_os ** 2 + sigma_n ** 2 + (s_i * dv) ** 2 + sigma_rep ** 2)
+    """sqrt(sigma_os^2 + sigma_n^2 + (s_I dV)^2 + sigma_rep^2)."""
+    return float(np.sqrt(sigma_os ** 2 + sigma_n ** 2 + (s_i * dv) ** 2 + sigma_rep ** 2))
+
+
+def replica_spread(slope, t_cross, s_rep, active):
+    """sigma_rep = slope t_cross s_rep / sqrt(max(active, 1)).
+
+    The replica's active cells average their own mismatch, so sense enable
+    moves by s_rep / sqrt(active) of t_cross, and dV by slope times that.
+    """
+    return float(slope * t_cross * s_rep / np.sqrt(max(active, 1.0)))
+
+
+class ErrorProbability(float):
+    """P_err as a float, with its z, its spread and the figures behind them."""
+
+    def __new__(cls, dv, mu_os, sigma_os, sigma_n, s_i, sigma_rep):
+        spread = read_spread(dv, sigma_os, sigma_n, s_i, sigma_rep)
+        z = (dv - abs(mu_os)) / spread
+        probability = super().__new__(cls, norm.sf(z))
+        probability.z, probability.spread = float(z), spread
+        probability.figures = (dv, mu_os, sigma_os, sigma_n, s_i, sigma_rep)
+        return probability
+
+    def at_confidence(self, samples, level=0.95):
+        """The same read with each sampled figure at its one-sided confidence limit.
+
+        sigma_os, s_I and sigma_rep take the chi-square upper limit of a sigma
+        from samples, and mu_os its mean's limit. sigma_n is computed, not
+        sampled, and stays.
+        """
+        dv, mu_os, sigma_os, sigma_n, s_i, sigma_rep = self.figures
+        scale = float(np.sqrt((samples - 1) / chi2.ppf(1 - level, samples - 1)))
+        mean = abs(mu_os) + norm.isf(1 - level) * sigma_os / np.sqrt(samples)
+        return ErrorProbability(dv, mean, scale * sigma_os, sigma_n, scale * s_i, scale * sigma_rep)
 
 
 def error_probability(dv, mu_os, sigma_os, sigma_n, s_i, sigma_rep):
-    """P_err = Phi(-(dV - |mu_os|) / sqrt(sigma_os^2 + sigma_n^2 + (s_I dV)^2 + sigma_rep^2))."""
-    return float(norm.sf((dv - abs(mu_os)) / read_spread(dv, sigma_os, sigma_n, s_i, sigma_rep)))
+    """P_err = Phi(-z), z = (dV - |mu_os|) / sqrt(sigma_os^2 + sigma_n^2 + (s_I dV)^2 + sigma_rep^2).
+
+    The offset and the current spreads come from 30 samples each, which show
+    their distribution to about 2 sigma, and each sigma is itself uncertain by
+    about 13%. Far beyond that Phi(-z) is an extrapolation of a Gaussian tail,
+    not a bound. Quote z with its sigmas, and as a bound only the probability
+    at the sigmas' confidence limits (at_confidence), for Gaussian tails.
+    """
+    return ErrorProbability(dv, mu_os, sigma_os, sigma_n, s_i, sigma_rep)
 
 
 # -----------------------------------------------------------------------------

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURE = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed!|"
     r"no such vector|unable to open|undefined parameter|is not a valid|"
@@ -95,7 +95,7 @@ def run(deck, folder, header, netlist, parameters=None, name=None, count=0):
 
     log = folder / f"{name}.log"
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"})
+                          env=os.environ | {"OMP_NUM_THREADS": "1", "ROOT": str(ROOT)})
     text = done.stdout + done.stderr
     log.write_text(text)
     if done.returncode != 0:
@@ -116,9 +116,12 @@ def table(path):
         raise SimulationError(f"no table {path}")
     lines = path.read_text().splitlines()
     if len(lines) < 3:
-        raise SimulationError(f"table {path} is empty")
+        raise SimulationError(f"table {path} has fewer than two rows")
     names = lines[0].split()
-    data = np.loadtxt(lines[1:], ndmin=2)
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as problem:
+        raise SimulationError(f"table {path} is garbled: {problem}") from None
     if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
         raise SimulationError(f"table {path} is garbled")
     return {key: data[:, index] for index, key in enumerate(names)}

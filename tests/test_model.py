@@ -109,6 +109,9 @@ def test_word_line_edge_from_its_crossings():
     with pytest.raises(ModelError):
         edge_from_crossings(t90, t10)
 
+    t50 = start + tau * np.log(2)
+    assert edge_from_crossings(t50, t90, 0.5, 0.9) == pytest.approx((start, tau))
+
 
 def inverter_transfer(threshold, gain=10.0):
     """Straight-line inverter through (threshold, VDD / 2), clipped to the rails."""
