@@ -62,7 +62,7 @@ def butterflies(hold_dir, read_dir, write_dir, png):
 # -----------------------------------------------------------------------------
 
 def differential(model_dir, png):
-    """dV against time from wl_en, model and extracted column, sense enable marked."""
+    """dV against time from wl_en, model and extracted columns, sense enable marked."""
     model = np.loadtxt(os.path.join(model_dir, "dv_model.csv"), delimiter=",", skiprows=1)
     column = np.loadtxt(os.path.join(model_dir, "dv_column.txt"), skiprows=1)
     with open(os.path.join(model_dir, "sense_points.txt")) as handle:
@@ -73,6 +73,8 @@ def differential(model_dir, png):
     axis.plot(model[:, 0] * 1e9, model[:, 1] * 1e3, color="tab:blue", label="model")
     axis.plot((column[shown, 0] - t_wl_en) * 1e9, column[shown, 1] * 1e3, color="tab:orange",
               ls="--", label="extracted column")
+    axis.plot((column[shown, 0] - t_wl_en) * 1e9, column[shown, 2] * 1e3, color="tab:green",
+              ls=":", label="extracted column, sense amplifier off")
     axis.axvline(t_sae_model * 1e9, color="tab:blue", lw=0.8, ls=":")
     axis.axvline(t_sae_column * 1e9, color="tab:orange", lw=0.8, ls=":")
     axis.set_xlabel("time after wl_en [ns]")
