@@ -176,7 +176,7 @@ margin-sweep: all
 grid: all
 	$(PYTHON) scripts/sweeps.py grid
 
-# 75 model points, about 67 CPU-minutes
+# 125 model points, about 273 CPU-minutes
 model-grid: all
 	$(PYTHON) scripts/sweeps.py model-grid --workers 6
 

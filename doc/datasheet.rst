@@ -151,7 +151,7 @@ active cells and the estimated wire of 16 columns, so it rises like a real
 word line. The table gives the figures of the CI run of section 4.
 
 The table below gives the figures of the access bench (least and greatest
-differential at sae over the 16 columns and 11 reads, delay from the
+differential at sae over the 16 columns and six reads, delay from the
 detector's output to sae) and of the replica bench (replica word line's 90%
 point after a real word line's).
 
@@ -178,16 +178,14 @@ after the detector adds about 4 mV. It stays 130 mV above the floor of
 The table gives every row of the specification with its limit, the figure,
 the corner at which the figure was taken and whether it comes from the model,
 the schematic or the extracted column. Every figure is from the CI run of
-commit c95bb63 on 2026-12-26 (``.ci/run`` on a clean clone with an empty
+commit 13fc2f6 on 2026-12-26 (``.ci/run`` on a clean clone with an empty
 HOME, ``signoff run`` on both configurations), where the figure is the worst
 over the corners and samples that the row names. "Extracted column" means
 that the drawn column, as extracted by Magic (capacitance only), was
 simulated with every other block on its schematic and the sequencer as its
 routed transistor netlist with the flow's wire capacitance. Every row below
-was met in that run. Its verdict was SIGNOFF PASS for the column and SIGNOFF
-FAIL for the macro, only because two entries of the pending list named the
-stretch rows of the read error probability, which fail nothing; they now
-stand under the project's own keys.
+was met in that run, and its verdict was SIGNOFF PASS for both
+configurations.
 
 =======================  ======================  =====================  ==================  =========  ================
 Row                      Limit                   Where                  Figure              Source     Status
@@ -203,7 +201,7 @@ far_end_write            written through 5 ns    ss, 1.08 V, -40 C      written,
                          RC                                             5.05 ns
 active_power             at most 300 uW          tt, 50 MHz             173.2 uW            extracted  met
 standby_current          at most 10 uA           ff, 1.32 V, 125 C      8.83 uA             extracted  met
-model_agreement          within 15%              every corner           9.08% at ss         model      met
+model_agreement          within 15%              every corner           5.71% at ss         model      met
 sequencer_bench          0 failed checks         RTL, cocotb            0 of 149,770        RTL        met
 sequencer_reset          0 unknown outputs       RTL, Icarus            0 bits              RTL        met
 sequencer_routing        0 violations            flow                   0                   flow       met
@@ -211,15 +209,14 @@ sequencer_setup          slack at least 0        slow and fast, 5%      0.022 ns
 sequencer_hold           slack at least 0        slow and fast, 5%      1.086 ns            flow       met
 retention_voltage        at most 600 mV          tt, 125 C, mean +      149.0 mV            schematic  stretch, met
                                                  3 sigma of 30
-read_error_probability   below 1e-9 per bit      worst corner           1.0e-8 at ss        model      stretch, not met
+read_error_probability   below 1e-9 per bit      worst corner           5.9e-35 at ss       model      stretch, met
 column_area              reported                drawn column           282.49 um2          layout     reported
 =======================  ======================  =====================  ==================  =========  ================
 
-The read error probability misses its stretch row at ss, 1.08 V, -40 C only
-(7.5e-13 at sf, lower elsewhere), and section 5 gives the reason. The access
-time at ss, 1.08 V, 125 C is 3.28 ns, within the specification's 6 ns but
-over the architecture's budget of 3.2 ns for this revision (3.08 ns at
--40 C). Both stand in the pending list.
+The access time at ss, 1.08 V, 125 C is 3.28 ns, within the specification's
+6 ns but over the architecture's budget of 3.2 ns for this revision (3.08 ns
+at -40 C). It stands in the pending list. The read error probability is the
+model's Gaussian figure, and section 5 gives the bound with its sigmas.
 
 The project's own rows, from the same run, hold the blocks to the budgets of
 the architecture (section 5, Budgets, and section 10).
@@ -258,18 +255,33 @@ reads_at_60_percent_duty          0 bits read wrong          ss, 1.08 V, 125 C  
 cells_kept_at_60_percent_duty     0 cells changed            ss, 1.08 V, 125 C      0 cells
 decoder_one_hot                   0 cycles wrong             every corner           0
 column_read_write                 0 errors                   every corner           0
-sense_offset_sigma                at most 15 mV              tt, ss, sf, 30 runs    9.62 mV at tt
+sense_offset_sigma                at most 15 mV              every corner, 30 runs  14.51 mV at fs
 cell_read_current                 at least 15 uA             ss, 1.08 V, -40 C      32.78 uA
-model_dv_at_sae                   at least 170 mV            every corner           281.2 mV at sf
-replica_crossing                  at most 0.5 ns             ss, -40 C              0.318 ns
-replica_crossing_hot              at most 0.5 ns             ss, 125 C              0.301 ns
+model_dv_at_sae                   at least 170 mV            every corner           293.2 mV at sf
+model_dv_100ps                    within 10%                 every corner           7.65% at ss
+model_dv_200ps                    within 10%                 every corner           3.23% at ff
+model_dv_400ps                    within 10%                 every corner           5.08% at tt
+model_sense_enable_time           within 10%                 every corner           1.76% at ss
+model_access_agreement            within 10%                 ss, -40 and 125 C      5.75% at 125 C
+model_noise_hand_check            0.5 to 2 times             every corner           1.51 to 1.72
+model_error_bound                 at most 1e-9 per bit       every corner           1.2e-21 at ss
+replica_crossing                  at most 0.5 ns             ss, -40 C              0.328 ns
+replica_crossing_hot              at most 0.5 ns             ss, 125 C              0.317 ns
 cell_current_spread               at most 12%                every corner           6.09% at ss
 bitline_capacitance               at most 30 fF              every corner           20.46 fF at ss
 replica_bitline_capacitance       at most 30 fF              every corner           21.16 fF at ff
-model_access_budget (stretch)     at most 3.5 ns             ss, -40 and 125 C      2.68 ns at 125 C
+model_access_budget (stretch)     at most 3.5 ns             ss, -40 and 125 C      3.01 ns at 125 C
+model_error_budget (stretch)      at most 1e-12 per bit      every corner           5.9e-35 at ss
 ================================  =========================  =====================  ==================
 
-The offset runs on the extracted column with its write driver's d input
+The sense offset row ran at tt, ss and sf until the margin sweep of section
+5 found the widest spread at fs. In the CI run above its corner list had
+been taken out, so it ran at tt alone (9.62 mV), because mismatch samples
+run at the typical corner unless a row names more. It now names all five,
+and ``signoff sim`` of the sense offset testbench with 30 samples gave
+14.51 mV at fs and 9.92 mV at ff on 2026-12-26 (8.69 mV at ss and 9.44 mV at
+sf in the CI run of commit c95bb63). The
+offset runs on the extracted column with its write driver's d input
 switching 0.2 ns before sae, a late D edge that the macro no longer makes
 on a read. That edge moves the offset's mean by about 40 mV but not its
 sigma. The bounds of the timing rows come from what each event must leave
@@ -284,9 +296,12 @@ flow's address check assumes.
 
 Read SNM, sense offset and retention voltage are judged by signoff over 30
 fixed-seed mismatch samples in every CI run. A longer sweep of 40 seeds at
-the worst corner of each quantity was made by ``make margin-sweep`` at commit
-762405a (2026-12-25, 957 s of CPU time). Its results are given in the table
-below, from the schematic.
+the worst corner of each quantity, and of the sense offset at all five, was
+made by ``python3 scripts/sweeps.py margin --workers 4`` (the margin-sweep
+target) on the present sense path, on 2026-12-26 from 10:51 to 11:09 UTC
+(2,969 s of CPU time, recorded in the margin sweep record). Its results are
+given in the table below, from the schematic, with the column extracted in
+the offset runs.
 
 ================  =================  =====  =====  =================  ======  ======
 Quantity          Corner             Mean   Sigma  Judged             Limit   Budget
@@ -294,69 +309,139 @@ Quantity          Corner             Mean   Sigma  Judged             Limit   Bu
 Read SNM, mV      ff, 1.08 V, 125 C  154.7  9.99   124.8 (mean - 3s)  >= 50   >= 80
 Hold SNM, mV      fs, 1.08 V, 125 C  378.7  7.99   354.7 (mean - 3s)  none    none
 Write margin, mV  sf, 1.32 V, -40 C  401.0  18.4   361.3 (least)      >= 200  >= 300
-Sense offset, mV  fs, 1.08 V, 125 C  3.19   12.1   12.1 (sigma)       <= 15   <= 15
+Sense offset, mV  fs, 1.08 V, 125 C  46.0   14.7   14.7 (sigma)       <= 15   <= 15
 Retention, mV     fs, 1.08 V, 125 C  133.6  16.5   183.1 (mean + 3s)  <= 600  <= 450
 Read current, uA  ss, 1.08 V, -40 C  32.58  2.3    27.29 (least)      >= 15   >= 15
 ================  =================  =====  =====  =================  ======  ======
 
-The sense offset is the worst of the five corners swept, and the read
-current spread is 7.1% sigma over mean against a budget of 12%. The hold,
-read and write butterflies of the nominal cell at tt, 1.2 V, 27 C are shown
-below (``make plots``, commit e9e3ba2).
+The offset sigma over 40 seeds is 9.6 mV at tt, 8.4 at ss, 9.7 at ff, 8.8 at
+sf and 14.7 at fs, 1.08 V, 125 C, which is 0.3 mV inside the limit (14.5 mV
+over the 30 seeds that CI uses). The sense offset row now runs at every
+corner, because it had left fs out. The mean of 42 to 50 mV comes from the
+testbench's late D edge (section 4). The read current spread is 7.1% sigma
+over mean against a budget of 12%. The hold, read and write butterflies of
+the nominal cell at tt, 1.2 V, 27 C are shown below (``make plots``, commit
+e9e3ba2).
 
 .. image:: butterflies.png
 
-The read error probability per bit adds the sense offset, the cell's read
-current spread, the replica's spread and a noise term. The noise term is
-taken from .noise of the sense amplifier held at its trip point, integrated
-up to half the inverse of its sensing time. ngspice has no periodic noise
-analysis, so it is an estimate. Held at its trip point the latch gives the
-gain of its loop rather than the noise of a read (design review case R19), so
-the term is high (24.5 to 46.9 mV rms in the CI run of section 4). While the
-first revision sensed at 0.7 to 1 V this did not matter. With sense enable
-now at the replica's 300 mV, the model gives 1.0e-8 per bit at ss, 1.08 V,
--40 C (differential 301 mV, offset sigma 12.3 mV, noise 46.9 mV, current
-spread 6.1%, replica spread 10.9 mV) and 7.5e-13 at sf, against the
-specification's stretch of 1e-9 and the budget of 1e-12. The noise taken at
-the sensing phase is the next step of the revision, and both stand in the
-pending list. The margin sweep in the table above is from the first
-revision's sense amplifier bench; the offset row of section 4 is the present
-one.
+The read error probability per bit is
+
+.. math::
+
+   P_{err} = \Phi\left(-\frac{\Delta V - |\mu_{os}|}
+   {\sqrt{\sigma_{os}^2 + \sigma_n^2 + (s_I \Delta V)^2 + \sigma_{rep}^2}}\right)
+
+with the differential at sense enable, the sense offset's mean and sigma (30
+samples of the amplifier on the column's bitline capacitance with its write
+driver), the noise term, the cell's read current spread (30 samples) and the
+replica's spread. The noise term is .noise of the sense amplifier just after
+sae rises, with its latch nodes at their reset level and its inputs at the
+precharge level, integrated up to half the inverse of its sensing time
+(note "Sense amplifier noise at the sensing phase"). ngspice has no periodic
+noise analysis, so it is an estimate, and the own row model_noise_hand_check
+holds it within a factor of two of 4kT gamma/gm of the input pair (1.51 to
+1.75 times in the model grid). The offset and current spreads come from 30
+samples, so Phi(-z) far beyond 2 sigma is the tail of a Gaussian, not a
+measured rate. The model therefore also gives P_err with each sampled sigma
+at its one-sided 95% confidence limit (chi-square, 29 degrees of freedom, a
+factor of 1.28) and the mean offset at its own limit, and this figure is
+quoted as the bound, for Gaussian tails.
+
+The table below gives the worst point of the model grid (section 6), ss,
+1.08 V, -40 C, in mV.
+
+==============================  ========  =============
+Term                            Nominal   95% limit
+==============================  ========  =============
+Differential at sae             312.4     312.4
+Mean offset                     0.57      4.2
+Offset sigma                    12.23     15.7
+Noise (sensing phase)           0.56      0.56
+Current spread, s_I dV          19.04     24.4
+Replica spread                  11.51     14.7
+z                               12.28     9.48
+P_err per bit                   5.9e-35   below 1.2e-21
+==============================  ========  =============
+
+The bound holds the specification's stretch of 1e-9 and the architecture's
+budget of 1e-12 at every point of the model grid, and the own row
+model_error_bound holds it to 1e-9 at every corner in CI. The bitlines' own
+kT/C noise (about 0.6 mV differential) is not in the noise term.
 
 6. Supply and temperature
 =========================
 
-The records of this section were made before sense enable was moved to the
-replica column and its driver. They show the first revision, which sensed at
-0.70 to 0.99 V of differential through the sequencer's gates, and they have
-not been rerun on the present design. The access row of section 4 and the
-sense timing of section 3.3 are the present figures.
+The access testbench (11 cycles, far and near words read with every Q bit
+toggling, solid words read right after writes of their complement) was run
+at ss, tt and ff over 1.08, 1.2 and 1.32 V and -40, 27 and 125 C, 27 runs with
+the extracted column and the routed sequencer, by ``python3 scripts/sweeps.py
+grid --workers 4`` (the grid target) at commit 29cd839 on 2026-12-26 from
+11:11 to 11:48 UTC (8,452 s of CPU time, recorded in the access grid
+record). Every point read every bit right, with no late bit. The table below
+gives the range of each figure over the nine supply and temperature points
+of a corner.
 
-The access testbench (two writes and four reads, far and near words) was run
-at ss, tt and ff over 1.08, 1.2 and 1.32 V and -40, 27 and 125 C, 27 runs of
-the schematic with the extracted column, by ``make grid`` from commit 762405a
-to commit 445a23e (2026-12-25, 4,743 s of CPU time). Those runs simulated the
-synthesised sequencer, before the flow's routed netlist replaced it. Every
-point read every bit right, and the slowest access was 3.30 ns at ss,
-1.08 V, 125 C.
+======  ============  =======================  ======================
+Corner  Access, ns    Differential at sae, mV  sae after detector, ns
+======  ============  =======================  ======================
+ss      1.85 to 3.28  304 to 418               0.078 to 0.130
+tt      1.57 to 2.64  309 to 431               0.067 to 0.107
+ff      1.33 to 2.15  312 to 438               0.058 to 0.089
+======  ============  =======================  ======================
 
-The finer grid comes from the model. ``make model-grid`` ran the model bench
-at ss, tt and ff over five supplies and five temperatures, 75 points, at
-commit e9e3ba2 (2026-12-26, 4,023 s of CPU time). At every point the model's
-parameters come from block runs at that point, and the model is checked
-against a transient of the extracted column. The model's access time is
-plotted below. Its worst point is 3.07 ns at ss, 1.08 V, 125 C. The model's
-front end is the clock gate and the three word-line delay cells as kit
-cells with estimated loads, and it comes out 0.42 ns below the transistor
-access row of section 4 at that point (3.49 ns). The difference has not been
-traced. The model's dV at sense enable was within 6.2% of the extracted
-column at every point, against 15%.
+The slowest access, 3.28 ns at ss, 1.08 V, 125 C, is the only point over the
+architecture's 3.2 ns budget for this revision.
+
+The crossings of the specification's ranges that the five sign-off corners
+leave out (ss at 1.08 V, -40 C and ff at 1.08 V, 125 C, and the passive
+corners crossed with ss and ff) were run on every block's shortest testbench
+by ``python3 scripts/sweeps.py crossings --workers 4`` (the crossings target)
+on 2026-12-26 from 10:40 to 10:49 UTC (2,013 s of CPU time, recorded in the
+corner crossings record). Every block worked and every row's bound held. The
+replica gave 324 to 328 mV at sae, and the sequencer's precharge window was
+at least 7.34 ns. The far-end write testbench wrote and read back both
+values at every crossing, but its word-line RC, sized for 5 ns at ss, -40 C
+with the wcs passives, came out at 2.11 to 4.39 ns there, so its figure
+written, which also holds the RC to 4.75 to 5.25 ns, reads 0 at three
+crossings. The decoder's fast row holds the flow's figure for ff, 1.32 V,
+-40 C and is not judged at the crossings.
+
+The finer grid comes from the model. The model bench was run at the five
+corners over 1.08, 1.14, 1.2, 1.26 and 1.32 V and -40, 0, 27, 85 and 125 C,
+125 points, by ``python3 scripts/sweeps.py model-grid --workers 6`` (the
+model-grid target) at commit 29cd839 on 2026-12-26 from 11:21 to 12:15 UTC
+(16,381 s of CPU time, recorded in the model grid record). At every point
+the model's parameters come from block runs at that point, and the model is
+checked against reads of the extracted column through the macro's control
+block. Every point met every row of the model. The table below gives the
+worst point of each comparison.
+
+==============================================  =======  ==================  =====
+Figure                                          Worst    Where               Bound
+==============================================  =======  ==================  =====
+dV at sense enable, error against the column    5.71%    ss, 1.08 V, -40 C   15%
+dV 100 ps after the word line's 50% point       7.65%    ss, 1.08 V, -40 C   10%
+dV 200 ps after                                 3.23%    ff, 1.32 V, -40 C   10%
+dV 400 ps after                                 6.12%    ss, 1.32 V, 85 C    10%
+Access, error against the transistor read       6.29%    sf, 1.08 V, 125 C   10%
+Error probability, sigmas at 95% confidence     1.2e-21  ss, 1.08 V, -40 C   1e-9
+==============================================  =======  ==================  =====
+
+The model's access time is plotted below. Its worst point is 3.01 ns at ss,
+1.08 V, 125 C, where the transistor read gives 3.20 ns and the access
+testbench of the whole macro 3.28 ns (the grid above). The model's front end
+is the routed sequencer with the macro's drivers, row decoder and wire
+estimates, the same block that the macro instantiates.
 
 .. image:: access_grid.png
 
 The bitline differential of a read at tt, 1.2 V, 27 C is shown below, from
-the model and from the extracted column, with the sense enable of each
-marked (``make plots``, commit e9e3ba2).
+the model, from the extracted column and from a second extracted column whose
+sense amplifier stays off, with the sense enable of each marked (``make
+plots`` on 2026-12-26, at commit 13fc2f6). After sense enable the latch's
+kick-back bends the reading column's curve, which the model leaves out, so
+the model is compared at fixed times with the column whose amplifier is off.
 
 .. image:: bitline_differential.png
 
@@ -421,12 +506,6 @@ stand in the pending list of the sign-off.
 * Layout of the replica column, the row decoder, the output latches and the
   placement of the routed sequencer beside the array. Only the column is
   drawn, and the macro's area is an estimate.
-* The model's comparison with the extracted column at fixed times after the
-  word line and on the time of sae, its chain bench loaded with the real
-  fan-out (design review case R18), and its noise term taken at the sensing
-  phase of the sense amplifier (R19). Until then the model's read error
-  probability uses the noise of the latch held at its trip point and misses
-  its stretch rows (section 5).
 * The drawn array: 16 abutted columns DRC-clean at their seams (R20), their
   coupling in the macro benches (R21) and the replica column drawn and
   extracted with the core (R26).

@@ -354,16 +354,48 @@ The table below lists every finding, its severity, the fix and its coverage.
    * - R18
      - The model's agreement row cannot tell a good model from a bad one.
      - serious
-     - Open: the model's fixed-time comparison is the next step of the
-       revision.
-     - Open.
+     - The model bench reads through the macro's own control block (the
+       routed sequencer with its wire, the drivers, the row decoder and the
+       wire estimates, generated once for the macro and the benches), with
+       fifteen column peripheries on pre_n, we_en and sae. A second
+       extracted column, whose sense amplifier stays off, gives the
+       differential without the latch's kick-back. The word-line edges are
+       fitted through their 50% and 90% points, where the access devices
+       conduct. The fit through 10% and 90% ran 30 ps ahead of the driver at
+       50% and put the model 15% low at 100 and 200 ps.
+     - Own rows model_dv_100ps, model_dv_200ps and model_dv_400ps (dV at fixed
+       delays after the word line's 50% point), model_sense_enable_time
+       (each within 10% at every corner) and model_access_agreement (within
+       10% of the transistor read at ss, -40 and 125 C). In the CI run of
+       commit 13fc2f6, 2026-12-26: 7.65% at 100 ps (ss), 3.23% at 200 ps (ff),
+       5.08% at 400 ps (tt), 1.76% on sae (ss), 4.63% and 5.75% on access at
+       -40 and 125 C, and model_agreement 5.71% (9.08% before). The model
+       grid of the same day (125 points, five corners) met all of them:
+       worst 7.65% at 100 ps, 3.23% at 200 ps, 6.12% at 400 ps and 6.29% on
+       access. With
+       the cell current scaled by 1.23 in the model alone, re-evaluated
+       outside the bench on the ss run, dV at sae moves by 14.9%, inside the
+       specification's 15%, and at 200 ps by 21.2%, so the fixed-time rows
+       catch it. A bitline capacitance 1.23 times too large moves 200 ps by
+       19.2%.
    * - R19
      - The model's noise term comes from a latch held at its trip point.
      - moderate
-     - Open: the next step of the revision. With sense enable now at 270 to
-       290 mV at ss, this term alone puts the model's error probability
-       above its stretch rows (pending list).
-     - Open.
+     - .noise is taken just after sae rises, with the latch nodes held at
+       their reset level and the inputs at the precharge level, integrated
+       up to 1 / (2 t_sense) (note "Sense amplifier noise at the sensing
+       phase"). The error probability is printed with its z and every sigma,
+       and again with each sampled sigma at its 95% confidence limit, which
+       is the figure quoted as a bound.
+     - Unit tests of the band integral and of 4kT gamma/gm on known numbers
+       (tests/test_noise.py). Own rows model_noise_hand_check (.noise within
+       a factor of two of the hand figure at every corner) and
+       model_error_bound (at most 1e-9 at every corner), met in the CI run
+       of commit 13fc2f6 (1.51 to 1.72 times, bound 1.2e-21 at ss). In the
+       model grid:
+       noise 0.56 to 1.38 mV rms against 24 to 47 mV before, 1.51 to 1.75
+       times the hand figure, and the bound at most 1.2e-21 per bit (ss,
+       1.08 V, -40 C, z = 9.48).
    * - R20, R21, R26
      - Abutted columns fail DRC at their seams, neighbouring columns couple,
        and the replica bitline would couple into column 15.

@@ -81,22 +81,22 @@ figure therefore comes out 1.5 to 1.7 times the hand figure.
 
 The table below gives the noise term before and after the change, with the
 gm of the input pair, the band and the hand figure. Before is the model
-testbench at commit ae57461. After is the same testbench on the working tree
-over that commit, which also holds other changes to the model's timing in
-progress, so t_sense and the band moved as well.
+testbench at commit ae57461. After is the model grid of 2026-12-26 (``python3
+scripts/sweeps.py model-grid --workers 6``, commit 29cd839), at the same
+supply and temperature.
 
 =============  ============  ===========  =========  ==========  ==========  =====
 Case           Before (mV)   After (mV)   Hand (mV)  gm M1, M2   Band        Ratio
 =============  ============  ===========  =========  ==========  ==========  =====
 tt, 27 C       27.38         0.884        0.537      182.2 uS    1.586 GHz   1.65
-tt, 125 C      22.86         1.177        0.706      127.3 uS    1.443 GHz   1.67
+tt, 125 C      22.86         1.176        0.706      127.3 uS    1.443 GHz   1.67
 ss, -40 C      46.85         0.561        0.370      200.4 uS    1.068 GHz   1.51
 ss, 125 C      27.55         0.973        0.612      109.7 uS    0.934 GHz   1.59
 =============  ============  ===========  =========  ==========  ==========  =====
 
-The noise now rises with temperature, as thermal noise should. The held
-point alone, run by hand at ff, sf and fs at -40 and 125 C with a 1.43 GHz
-band, gave ratios of 1.54 to 1.74 against the hand figure.
+The noise now rises with temperature, as thermal noise should. Over the 125
+points of the model grid the ratio to the hand figure lies between 1.51 and
+1.75.
 
 5. Time-varying check
 =====================
@@ -133,38 +133,33 @@ z, each sigma and the spread. The offset and the current spreads come from
 far beyond that is an extrapolation of a Gaussian tail. The model therefore
 also prints P_err and z with every sampled sigma at its one-sided 95%
 confidence limit (chi-square, 29 degrees of freedom, a factor of 1.28) and
-the mean offset at its own limit. The datasheet should quote that figure as
-the bound, for Gaussian tails, with its z and sigmas.
+the mean offset at its own limit. The datasheet quotes that figure as the
+bound, for Gaussian tails, with its z and sigmas.
 
-The table below gives the figures at the corners run after the change.
+The table below gives the figures of the model grid at the same points.
 
 =============  ======  =========  =====  ==========  =====  ========  =======  =======  =========
 Case           dV      P_err      z      P_err 95%   z 95%  sigma_os  sigma_n  s_I dV   sigma_rep
 =============  ======  =========  =====  ==========  =====  ========  =======  =======  =========
-tt, 27 C       362.0   7.1e-56    15.70  3.9e-34     12.13  14.49     0.88     15.11    8.93
-tt, 125 C      342.6   6.7e-53    15.26  3.0e-32     11.76  15.95     1.18     13.28    7.65
-ss, -40 C      312.4   3.5e-34    12.13  3.6e-21     9.37   12.28     0.56     19.04    11.51
-ss, 125 C      300.9   3.1e-38    12.87  1.8e-23     9.91   14.80     0.97     15.21    8.87
+tt, 27 C       362.0   3.6e-57    15.89  6.3e-35     12.27  14.44     0.88     15.11    8.93
+tt, 125 C      342.6   2.9e-53    15.32  1.8e-32     11.81  16.05     1.18     13.28    7.65
+ss, -40 C      312.4   5.9e-35    12.28  1.2e-21     9.48   12.23     0.56     19.04    11.51
+ss, 125 C      300.9   1.5e-39    13.11  2.8e-24     10.10  14.60     0.97     15.21    8.87
 =============  ======  =========  =====  ==========  =====  ========  =======  =======  =========
 
-All voltages are in mV. On the same run at ss, -40 C, the old noise term
-(47.1 mV over the new band) would have given 4.1e-9 at z = 5.76, so the
-change of noise term alone moves the worst corner from above the
-specification's 1e-9 to well below it. The bitlines' own kT/C noise
+All voltages are in mV. On a run at ss, -40 C made while the change was in
+progress, the old noise term (47.1 mV over the new band) would have given
+4.1e-9 at z = 5.76, so the change of noise term alone moves the worst corner
+from above the specification's 1e-9 to well below it. The bitlines' own kT/C noise
 (0.64 mV rms differential at 20.3 fF and 27 C) is not part of the sense
 amplifier's term and is not included.
 
 7. Runs
 =======
 
-Every figure above comes from the model on the schematic sense amplifier,
-made on 2026-12-26 with these commands, each in its own output folder:
-
-- ``signoff sim signoff/forbit.toml model --corner tt -j 1`` and
-  ``--corner ss``, at commit ae57461 (before) and on the working tree over it
-  (after). The ss corner runs -40 and 125 C, so no separate
-  ``--at temp=125`` run was made.
-- The held point at ff, sf and fs, the gamma sweep and the time-varying check,
-  run by hand in ngspice with the model testbench's header and netlist.
-
-The ff, sf and fs corners of the whole model testbench were not run.
+The figures of sections 4 and 6 come from the model on the schematic sense
+amplifier. Before is ``signoff sim signoff/forbit.toml model --corner tt -j
+1`` and ``--corner ss`` at commit ae57461, on 2026-12-26. After is the model
+grid named in section 4. The held point at ff, sf and fs, the gamma sweep and
+the time-varying check were run by hand in ngspice with the model
+testbench's header and netlist while the change was made.

@@ -10,7 +10,7 @@ synthesised onto the kit's standard cells and simulated as their transistor
 netlists.
 
 The table below gives every row of the specification with its figure, from
-the CI run of commit c95bb63 on 2026-12-26 (section 3). "Extracted" is the
+the CI run of commit 13fc2f6 on 2026-12-26 (section 3). "Extracted" is the
 macro with the drawn column as Magic extracts it and the routed sequencer
 with the flow's wire capacitance, every other block on its schematic.
 
@@ -24,12 +24,12 @@ with the flow's wire capacitance, every other block on its schematic.
 | far_end_write | written through 5 ns RC | written, tau 5.05 ns | ss, 1.08 V, -40 C | extracted |
 | active_power | at most 300 uW | 173.2 uW | tt, 1.2 V, 27 C | extracted |
 | standby_current | at most 10 uA | 8.83 uA | ff, 1.32 V, 125 C | extracted |
-| model_agreement | within 15% | 9.08% | ss, 1.08 V, -40 C | model |
+| model_agreement | within 15% | 5.71% | ss, 1.08 V, -40 C | model |
 | sequencer_bench | 0 failed checks | 0 of 149,770 | RTL | cocotb |
 | sequencer_reset | 0 unknown outputs | 0 | RTL | Icarus |
 | sequencer_routing, setup, hold | 0 violations, slack at least 0 | 0, 0.022 ns, 1.086 ns | slow and fast, 5% derate | flow |
 | retention_voltage (stretch) | at most 600 mV, mean + 3 sigma | 149.0 mV | tt, 125 C | schematic |
-| read_error_probability (stretch) | below 1e-9 per bit | 1.0e-8, not met | ss, 1.08 V, -40 C | model |
+| read_error_probability (stretch) | below 1e-9 per bit | 5.9e-35 (below 1.2e-21 with the sigmas at 95% confidence) | ss, 1.08 V, -40 C | model |
 | column_area | reported | 282.49 um2 | drawn column | layout |
 
 ## 1. Design
@@ -112,29 +112,29 @@ edge of CLK.
 The datasheet in doc/ gives every row of the specification and every own row
 with its limit, figure, corner, run and source, together with the timing,
 the sense timing at each corner, the margins under mismatch and the area.
-Its figures are from the CI run of commit c95bb63 on 2026-12-26 (`.ci/run`
+Its figures are from the CI run of commit 13fc2f6 on 2026-12-26 (`.ci/run`
 on a clean clone with an empty HOME, `signoff run` on both configurations),
-unless a row says otherwise. Every row of the specification and every own
-row was met in that run, except the stretch row on the model's read error
-probability. Its verdict was SIGNOFF PASS for signoff/column.toml and
-SIGNOFF FAIL for signoff/forbit.toml, only because the pending list named
-those stretch rows under their own keys, where signoff finds nothing failing;
-they now stand under the project's own keys. The CI run of commit d3ab31b,
-the same design with this documentation and the pending list's keys moved,
-ended SIGNOFF PASS for both configurations (51 of 51 rows, 4 of 4 planted
-faults, 254 tests passed) in 2,180 s on 8 cores and 14,056 s of CPU time.
+unless a row says otherwise. It ended SIGNOFF PASS for both configurations:
+59 of 59 rows of the macro and 4 of 4 planted faults, and 325 tests passed.
 
 The sense amplifiers fire at 301.9 to 438.0 mV of bitline differential over
 the corners, 0.058 to 0.130 ns after the replica detector, and the replica
 word line comes 5 to 15 ps after a real one. The access time at ss, 1.08 V,
-125 C fell from 3.49 to 3.28 ns, short of the architecture's 3.2 ns budget
-for this revision.
+125 C is 3.28 ns, short of the architecture's 3.2 ns budget for this
+revision.
 
-The whole CI took 2,123 s (35 minutes) on 8 cores and 13,639 s (227 minutes)
+The model reads through the macro's own control block and is held to the
+extracted column at 100, 200 and 400 ps after the word line and on the time
+of sense enable, within 10% at every corner (worst 7.65%), and to the
+transistor read on access (5.75% at ss, 125 C). Its noise term is taken at
+the sensing phase (0.56 to 1.38 mV rms), and its read error probability with
+every sampled sigma at its 95% confidence limit is at most 1.2e-21 per bit.
+
+The whole CI took 2,236 s (37 minutes) on 8 cores and 14,665 s (244 minutes)
 of CPU time (user plus sys), against the architecture's 150 CPU-minutes and
 CI's 30-minute aim. Neither is met, and the CPU time stands in
-signoff/pending with its figures. The five 64-cycle marches take 123 of those
-minutes. A march traced with ngspice's rusage spends 92% of its time
+signoff/pending with its figures. The five 64-cycle marches take about 123
+of those minutes. A march traced with ngspice's rusage spends 92% of its time
 evaluating the macro's 4,000 PSP devices, at 4.5 iterations a timepoint, with
 no single event standing out (design review record, R23).
 
@@ -156,7 +156,7 @@ on PATH). The run times are CPU times on one core of this machine.
 | `make march` | The 64-cycle checkerboard march at the typical corner, with every word read back | about 15 minutes |
 | `make check` | Builds everything, runs the unit tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/ | see section 3 |
 | `make crossings`, `make margin-sweep`, `make grid` | The runs outside CI: each block's shortest bench at the corner crossings, the 40-seed margin sweep and the supply-temperature grid of the access time, each writing its table into doc/ | see each table |
-| `make model-grid` | The model bench at ss, tt and ff over five supplies and five temperatures, 75 points, writing its table and CSV into doc/ | 4,023 s of CPU, 11 minutes on 6 workers |
+| `make model-grid` | The model bench at the five corners over five supplies and five temperatures, 125 points, writing its table and CSV into doc/ | 16,381 s of CPU, 54 minutes on 6 workers |
 | `make plots` | Runs the butterfly benches and the model bench at tt and draws the datasheet's curves into doc/ from them and from the model grid's CSV | about 2 minutes |
 | `make flow` | The stock OpenROAD flow on the sequencer at its slow and fast corners, and the address check after it (also part of `make all`) | about 1 CPU-minute |
 
@@ -184,7 +184,7 @@ The sources are laid out as follows.
 | spice/ | Hand-written levels: column, replica_column, row_decoder; forbit.spice is typed out by scripts/gen_forbit.py |
 | rtl/ | Sequencer in SystemVerilog, synthesised by scripts/synth_sequencer.tcl |
 | flow/ | Settings, constraints and hooks of the stock OpenROAD flow for the sequencer, and the address check after it (address_check.tcl); scripts/netlist_spice.py writes the routed and the synthesised netlists as SPICE with Yosys write_spice |
-| model/ | Read-path model (read_path.py) and the model bench that simulates its blocks and checks it against the extracted column (bench.py) |
+| model/ | Read-path model (read_path.py), the sense amplifier's noise figure (noise.py) and the model bench that simulates its blocks and checks it against the extracted column (bench.py) |
 | benches/ | ngspice testbenches; model_*.sp are the block runs of the model bench; stim_*.inc are typed out by measure/stimulus.py, cells_*.inc by scripts/gen_forbit.py |
 | measure/ | Measurement code run after the benches (SNM, retention, read-back, access time, supply current) and on the drawn column (LU.b, wide-metal spacing, bitline wiring) |
 | layout/ | column.tcl, the Magic script that draws the column; scripts/plot_layout.py draws doc/column_layout.png from its GDS |
