@@ -278,9 +278,9 @@ The sense offset row ran at tt, ss and sf until the margin sweep of section
 5 found the widest spread at fs. In the CI run above its corner list had
 been taken out, so it ran at tt alone (9.62 mV), because mismatch samples
 run at the typical corner unless a row names more. It now names all five,
-and ``signoff sim`` of the sense offset testbench with 30 samples gave
-14.51 mV at fs and 9.92 mV at ff on 2026-12-26 (8.69 mV at ss and 9.44 mV at
-sf in the CI run of commit c95bb63). The
+and the CI run of commit 5f7b824 (SIGNOFF PASS on both configurations, every
+other figure as above) gave 9.62 mV at tt, 8.69 at ss, 9.92 at ff, 9.44 at
+sf and 14.51 at fs. The
 offset runs on the extracted column with its write driver's d input
 switching 0.2 ns before sae, a late D edge that the macro no longer makes
 on a read. That edge moves the offset's mean by about 40 mV but not its

@@ -2,13 +2,23 @@
 # test_noise.py  Sense noise integral and hand figure on known numbers
 # =============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from model import spice
 from model.noise import NoiseFigure, band_rms, integration_band, pair_density, pair_rms
 from model.read_path import error_probability
 
 SWEEP = np.logspace(3, 11, 161)
+
+# noise.txt of benches/model_noise.sp at tt, 1.2 V, 27 C, from the model bench
+# of make plots on 2026-12-26 (commit 13fc2f6), where the .op gave gm 182.2 uS
+# on both input devices and the chain a sensing band of 1.586 GHz
+RECORDED = Path(__file__).parent / "cases" / "sense_noise_tt.txt"
+RECORDED_GM = 182.201e-6
+RECORDED_TOP = 1.58634e9
 
 
 # -----------------------------------------------------------------------------
@@ -76,6 +86,14 @@ def test_spectrum_at_the_hand_density_returns_the_hand_figure():
                          (180e-6, 180e-6), low, high)
     assert figure / figure.hand == pytest.approx(1.0, rel=1e-9)
     assert 2 * figure == pytest.approx(2 * figure.hand, rel=1e-9)
+
+
+def test_recorded_spectrum_within_a_factor_of_two_of_the_hand_figure():
+    spectrum = spice.table(RECORDED)
+    sigma = band_rms(spectrum["frequency_point"], spectrum["input_density"], 1e3, RECORDED_TOP)
+    hand = pair_rms(RECORDED_GM, RECORDED_GM, 27.0, 1e3, RECORDED_TOP)
+    assert sigma == pytest.approx(0.884428e-3, rel=1e-4)
+    assert 0.5 <= sigma / hand <= 2.0
 
 
 # -----------------------------------------------------------------------------

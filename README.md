@@ -130,9 +130,12 @@ transistor read on access (5.75% at ss, 125 C). Its noise term is taken at
 the sensing phase (0.56 to 1.38 mV rms), and its read error probability with
 every sampled sigma at its 95% confidence limit is at most 1.2e-21 per bit.
 
-The whole CI took 2,236 s (37 minutes) on 8 cores and 14,665 s (244 minutes)
-of CPU time (user plus sys), against the architecture's 150 CPU-minutes and
-CI's 30-minute aim. Neither is met, and the CPU time stands in
+The CI run of commit 5f7b824, in which the sense offset row runs at all five
+corners (14.51 mV at fs), also ended SIGNOFF PASS on both configurations with
+the same figures. It took 2,188 s (36 minutes) on 8 cores and 14,515 s (242
+minutes) of CPU time (user plus sys), and that of 13fc2f6 2,236 s and
+14,665 s, against the architecture's 150 CPU-minutes and CI's 30-minute
+aim. Neither is met, and the CPU time stands in
 signoff/pending with its figures. The five 64-cycle marches take about 123
 of those minutes. A march traced with ngspice's rusage spends 92% of its time
 evaluating the macro's 4,000 PSP devices, at 4.5 iterations a timepoint, with
