@@ -228,6 +228,7 @@ def main():
     active = replica(run.vdd, run.vdd) / cell(run.vdd, run.vdd)
     sigma_rep = replica_spread(slope, t_cross, s_rep, active)
     p_error = error_probability(dv, mu_os, sigma_os, sigma_n, s_i, sigma_rep)
+    p_bound = p_error.at_confidence(SAMPLES)
     access = access_time(timing, t_sae)
     fixed = fixed_time_errors(path, column)
     write_curves(run, path, t_sae, column)
@@ -237,8 +238,8 @@ def main():
         "dv_error_pct": 100 * abs(dv - column["dv"]) / column["dv"],
         "p_error": p_error,
         "p_error_z": p_error.z,
-        "p_error_95": p_error.at_confidence(SAMPLES),
-        "p_error_z_95": p_error.at_confidence(SAMPLES).z,
+        "p_error_95": p_bound,
+        "p_error_z_95": p_bound.z,
         "dv_model_mv": 1000 * dv,
         "dv_column_mv": 1000 * column["dv"],
         "t_cross_ns": 1e9 * t_cross,
