@@ -137,11 +137,24 @@ signoff: all
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# everything CI runs: build, tests, open items, sign-off
+# Everything CI runs: build, tests, open items, sign-off. The unit tests and
+# every configuration run side by side, each into its own log, because a
+# two-core host would otherwise idle a core while the tests, the column's DRC
+# or the last march run alone. The logs are printed in order once all end.
+LOGS := build/logs
+
 check: all
-	$(PYTHON) -m pytest -q tests
-	@echo "---- signoff/pending"; cat signoff/pending; echo "----"
-	@$(MAKE) --no-print-directory signoff
+	@rm -rf $(LOGS) && mkdir -p $(LOGS)
+	@$(PYTHON) -m pytest -q tests > $(LOGS)/pytest.log 2>&1 & tests=$$!; \
+	configs=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > $(LOGS)/$$name.log 2>&1 & configs="$$configs $$!:$$name"; \
+	done; \
+	status=0; wait $$tests || status=1; cat $(LOGS)/pytest.log; \
+	echo "---- signoff/pending"; cat signoff/pending; echo "----"; \
+	for entry in $$configs; do \
+	  wait $${entry%%:*} || status=1; cat $(LOGS)/$${entry#*:}.log; \
+	done; exit $$status
 
 # generated sources, committed beside their generators
 generated:

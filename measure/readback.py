@@ -144,6 +144,13 @@ def check_cells(path, sequence, cycles):
     return cells, array_supply
 
 
+def print_words(words, cycles):
+    for index, word, expect in words:
+        mark = "ok" if word == expect else "WRONG"
+        print(f"cycle {index:3d}  address {cycles[index].address:2d}  read 0x{word:04X}  "
+              f"expected 0x{expect:04X}  {mark}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("sequence", choices=sorted(stimulus.SEQUENCES))
@@ -166,10 +173,7 @@ def main(argv=None):
     except ReadbackError as error:
         print(f"readback failed: {error}", file=sys.stderr)
         return 1
-    for index, word, expect in words:
-        mark = "ok" if word == expect else "WRONG"
-        print(f"cycle {index:3d}  address {cycles[index].address:2d}  read 0x{word:04X}  "
-              f"expected 0x{expect:04X}  {mark}")
+    print_words(words, cycles)
     print(f"read_errors = {errors}")
     if changed is not None:
         print(f"cell_errors = {changed}")

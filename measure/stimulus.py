@@ -62,18 +62,35 @@ def final_words(cycles):
 # Sequences
 # -----------------------------------------------------------------------------
 
+SOLID = (1 << BITS) - 1
+
+
+def solid_after_complement(first, second, third):
+    """Solid words, each read right after a write of its complement with D
+    held at that complement through the read: 0xFFFF from word first, then
+    0x0000 from word second."""
+    return [
+        Cycle(1, 1, first, SOLID),
+        Cycle(1, 1, second, 0),
+        Cycle(1, 0, first, 0, SOLID),
+        Cycle(1, 1, third, SOLID),
+        Cycle(1, 0, second, SOLID, 0),
+    ]
+
+
 def march():
-    """64-cycle march: write up, read and write inverse up, read inverse down."""
+    """Checkerboard march, then solid words read after their complement.
+
+    Write up, read and write inverse up, read inverse down (64 cycles). The
+    five cycles after it read 0xFFFF from word 0 and 0x0000 from word 15.
+    """
     cycles = [Cycle(1, 1, word, pattern(word)) for word in range(WORDS)]
     for word in range(WORDS):
         cycles.append(Cycle(1, 0, word, 0, pattern(word)))
         cycles.append(Cycle(1, 1, word, invert(pattern(word))))
     for word in reversed(range(WORDS)):
         cycles.append(Cycle(1, 0, word, 0, invert(pattern(word))))
-    return cycles
-
-
-SOLID = (1 << BITS) - 1
+    return cycles + solid_after_complement(0, WORDS - 1, 1)
 
 
 def access():
@@ -88,12 +105,7 @@ def access():
         Cycle(1, 0, near, 0, pattern(0)),
         Cycle(1, 0, far, 0, pattern(1)),
         Cycle(1, 0, near, 0, pattern(0)),
-        Cycle(1, 1, 8, SOLID),
-        Cycle(1, 1, 7, 0),
-        Cycle(1, 0, 8, 0, SOLID),
-        Cycle(1, 1, 9, SOLID),
-        Cycle(1, 0, 7, SOLID, 0),
-    ]
+    ] + solid_after_complement(8, 7, 9)
 
 
 def power():
@@ -178,6 +190,21 @@ def read_checks(cycles):
     """(cycle index, sample time, expected word) of every read."""
     return [(index, sample_time(index), cycle.expect)
             for index, cycle in enumerate(cycles) if cycle.expect is not None]
+
+
+def complement_checks(cycles):
+    """The read checks whose read comes right after a write of the complement
+    of its word, with D held at that complement through the read."""
+    checks = []
+    for check in read_checks(cycles):
+        index, _, expect = check
+        if index == 0:
+            continue
+        before, read = cycles[index - 1], cycles[index]
+        complement = invert(expect)
+        if before.enable and before.write and before.data == complement and read.data == complement:
+            checks.append(check)
+    return checks
 
 
 # -----------------------------------------------------------------------------

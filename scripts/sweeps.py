@@ -270,8 +270,8 @@ CHECKS = {
     "sense_offset":     [],
     "cell_current":     row("cell_read_current"),
     # the second revision's access budget, under the 3.5 ns of model_access_budget
-    "access":           rows("access_time", "reads_after_complement", "sense_differential",
-                             "sense_differential_ceiling", "sense_enable_after_detector")
+    "access":           rows("access_time", "reads_after_complement_slow", "sense_differential_slow",
+                             "sense_differential_ceiling_slow", "sense_enable_after_detector")
                         + budget("tacc_ns", "max", 3.2),
     "duty":             rows("reads_at_60_percent_duty", "cells_kept_at_60_percent_duty"),
     "wl_rc":            row("far_end_write"),

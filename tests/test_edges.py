@@ -92,18 +92,19 @@ DISCHARGE_FROM = 1.5e-9
 
 
 def synthetic_sense(tmp_path, sae_delay=0.1e-9, differentials=None, detector_ramp=50e-12,
-                    sae_ramp=50e-12, sae_missing=False):
-    """sense.txt of the access sequence: rbl_done at 50% DETECTOR_AT after each
+                    sae_ramp=50e-12, sae_missing=False, cycles=None, step=5e-12):
+    """sense.txt of a sequence (the access sequence unless cycles is given):
+    rbl_done at 50% DETECTOR_AT after each
     read's edge, sae at 50% sae_delay later, and every pair discharging from
     DISCHARGE_FROM so that it holds its differential exactly at sae.
 
     differentials maps (read cycle, bit) to bl - blb signed towards the word
     read; the others get 300 mV.
     """
-    cycles = stimulus.access()
+    cycles = cycles or stimulus.access()
     differentials = differentials or {}
     supply = 1.2
-    grid = np.arange(0.0, stimulus.stop_time(cycles), 5e-12)
+    grid = np.arange(0.0, stimulus.stop_time(cycles), step)
     detector = np.zeros_like(grid)
     enable = np.zeros_like(grid)
     lines = {f"xdut.{side}{bit}": np.full_like(grid, supply)

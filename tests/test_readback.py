@@ -43,10 +43,10 @@ def march_memory(stuck_address_bit=None):
 # Sequences
 # -----------------------------------------------------------------------------
 
-def test_march_has_64_cycles_and_32_reads():
+def test_march_has_69_cycles_and_34_reads():
     cycles = stimulus.march()
-    assert len(cycles) == 64
-    assert len(stimulus.read_checks(cycles)) == 32
+    assert len(cycles) == 69
+    assert len(stimulus.read_checks(cycles)) == 34
     assert {c.address for c in cycles if c.write} == set(range(16))
 
 
