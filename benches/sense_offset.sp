@@ -17,10 +17,14 @@ vblb blb_source 0 dc {vdd}
 rbl  bl_source  bl  1meg
 rblb blb_source blb 1meg
 
-* d rises 0.2 ns ahead of sae, as a late D edge would
-vd   d_source   0 pwl(0 0 0.8n 0 0.9n {vdd})
-vsae sae_source 0 pwl(0 0 1n 0 1.1n {vdd})
+* D is registered on writes only, so d holds the last written value through a
+* read. It is held low, the level with the wider offset spread at fs.
+vd   d_source   0 dc 0
 xbuffer_d   d   d_source   vdd 0 sg13g2_buf_1
+
+* The operating point already has the column at rest with its differential
+* applied, so sae can rise at 0.1 ns.
+vsae sae_source 0 pwl(0 0 0.1n 0 0.2n {vdd})
 xbuffer_sae sae sae_source vdd 0 sg13g2_buf_2
 
 * ----------------------------------------------------------------------------
@@ -78,38 +82,21 @@ let steps = 0
 let failed = 0
 let kick_mv = -1
 let kick_cm_mv = -1
-let kick_d_mv = -1
 let t_sense_ns = -1
 
-* decision at both ends of the range
-let dv = low
-let vbl_value  = $&vsup - (abs(dv) - dv) / 2
-let vblb_value = $&vsup - (abs(dv) + dv) / 2
-alter vbl  dc = $&vbl_value
-alter vblb dc = $&vblb_value
-tran 5p 2.5n
-meas tran out_end  find v(out)  at=2.5n > /dev/null
-meas tran outb_end find v(outb) at=2.5n > /dev/null
-if out_end > outb_end or abs(out_end - outb_end) < vhalf
-  let failed = 1
-end
-destroy $curplot
-
+* decision, kick-back and delay at a read-like input of 100 mV
 let dv = high
 let vbl_value  = $&vsup - (abs(dv) - dv) / 2
 let vblb_value = $&vsup - (abs(dv) + dv) / 2
 alter vbl  dc = $&vbl_value
 alter vblb dc = $&vblb_value
-tran 5p 2.5n
-meas tran out_end  find v(out)  at=2.5n > /dev/null
-meas tran outb_end find v(outb) at=2.5n > /dev/null
+tran 20p 3n
+meas tran out_end  find v(out)  at=3n > /dev/null
+meas tran outb_end find v(outb) at=3n > /dev/null
 if out_end < outb_end or abs(out_end - outb_end) < vhalf
   let failed = 1
 end
 
-* kick-back and delay at a read-like input of 100 mV
-* Kick-back is taken from the bitlines at sae, after the d edge has moved
-* them, so that kick_mv is the latch's own and kick_d_mv is the d edge's.
 let t_sae = -1
 let t_resolved = -1
 let t_outb = -1
@@ -127,7 +114,6 @@ if t_sae > 0 and t_resolved > t_sae and t_outb > t_sae
   meas tran common_min min common from=$&t_sae to=$&t_resolved > /dev/null
   let kick_mv = 1000 * max(difference_sae - difference_min, difference_max - difference_sae)
   let kick_cm_mv = 1000 * (common_sae - common_min)
-  let kick_d_mv = 1000 * abs(range - difference_sae)
   let t_sense_ns = 1e9 * (t_outb - t_sae)
 else
   let failed = 1
@@ -135,18 +121,24 @@ end
 destroy $curplot
 
 * binary search on bl - blb, 9 steps to 0.4 mV
-* Near the trip point the latch may still be deciding at 2.5 ns, so only the
-* sign of out - outb is used here.
+* Both outputs fall while the latch's common mode sags, and near the trip
+* point they can still be low at the end of the run, so each step takes the
+* sign of the latch's own split. At fs, 125 C that sign settles as late as
+* 1.5 ns after sae at 0.2 mV from the trip point, which sets the stop time.
 while steps < 9 and failed = 0
   let dv = (low + high) / 2
   let vbl_value  = $&vsup - (abs(dv) - dv) / 2
   let vblb_value = $&vsup - (abs(dv) + dv) / 2
   alter vbl  dc = $&vbl_value
   alter vblb dc = $&vblb_value
-  tran 5p 2.5n
-  meas tran out_end  find v(out)  at=2.5n > /dev/null
-  meas tran outb_end find v(outb) at=2.5n > /dev/null
-  if out_end > outb_end
+  tran 20p 3n
+  let split = v(xcol.xsense_latch_out) - v(xcol.xsense_latch_outb)
+  let split_end = 0
+  meas tran split_end find split at=3n > /dev/null
+  if split_end = 0
+    let failed = 1
+  end
+  if split_end > 0
     let high = dv
   else
     let low = dv
@@ -155,7 +147,9 @@ while steps < 9 and failed = 0
   let steps = steps + 1
 end
 
-if kick_mv < 0 or kick_cm_mv < 0 or t_sense_ns <= 0
+* An offset in the lowest step lies beyond the range, as the search never
+* raised low.
+if kick_mv < 0 or kick_cm_mv < 0 or t_sense_ns <= 0 or low = -range
   let failed = 1
 end
 
@@ -166,7 +160,6 @@ if failed = 0
   print offset_mv
   print kick_mv
   print kick_cm_mv
-  print kick_d_mv
   print t_sense_ns
 else
   echo "sense_offset: no figure, the latch did not resolve or the offset is beyond 100 mV"
