@@ -93,7 +93,8 @@ xreplica10 vdd vdd rwl vdd 0 bitcell
 xreplica11 vdd vdd rwl vdd 0 bitcell
 cwire_replica rwl 0 26f
 
-.options klu
+* the macro testbenches' tolerances, as only the decode count is judged here
+.options klu reltol=1e-3 noopiter vntol=1e-5 abstol=1e-11
 
 * ----------------------------------------------------------------------------
 * Run and measures

@@ -105,7 +105,8 @@ cwire_window read_window 0 16.5f
 .ic v(xother14.xcell.q)=0 v(xother14.xcell.qb)={vdd}
 .ic v(xother15.xcell.q)=0 v(xother15.xcell.qb)={vdd}
 
-.option klu
+* noopiter skips a direct operating-point solve that always fails
+.option klu noopiter
 .csparam vsup={vdd}
 
 .control

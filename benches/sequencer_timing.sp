@@ -122,7 +122,8 @@ xcolumn13 pre_n we_en d_q13 sae vdd 0 column_load
 xcolumn14 pre_n we_en d_q14 sae vdd 0 column_load
 xcolumn15 pre_n we_en d_q15 sae vdd 0 column_load
 
-.options klu
+* noopiter skips a direct operating-point solve that always fails
+.options klu noopiter
 
 * ----------------------------------------------------------------------------
 * Run and measures

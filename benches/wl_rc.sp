@@ -73,7 +73,8 @@ cload  q 0 10f
 * far-end cell starts at 0, so the first write must flip it
 .ic v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={vdd}
 
-.options klu
+* noopiter skips a direct operating-point solve that always fails
+.options klu noopiter
 .tran 0.1n 100n
 
 .control
