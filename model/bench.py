@@ -204,7 +204,28 @@ def write_curves(run, path, t_sae, column):
 # Model and comparison
 # -----------------------------------------------------------------------------
 
+def parameters():
+    """The capacitances alone: the block runs that the capacitance rows need."""
+    run = Run()
+    cell, _, trip = cell_currents(run)
+    caps = capacitances(run, trip)
+    figures = {
+        "vcell_v": run.vdd,
+        "icell_ua": 1e6 * cell(run.vdd, run.vdd),
+        "trip_v": trip,
+        "c_bl_ff": 1e15 * caps["c_bl"],
+        "c_rbl_ff": 1e15 * caps["c_rbl"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
+    if sys.argv[1:] == ["--parameters"]:
+        parameters()
+        return
+    if sys.argv[1:]:
+        raise ValueError(f"unknown arguments {' '.join(sys.argv[1:])}")
     run = Run()
     wires = {"cwire_wl": spice.column_wire(run.text, "wl0"), "cwire_sae": spice.column_wire(run.text, "sae")}
 

@@ -321,3 +321,28 @@ def test_run_failures_raise(tmp_path, monkeypatch):
     monkeypatch.setattr(spice.subprocess, "run", fake_ngspice(LOG, returncode=1))
     with pytest.raises(SimulationError, match="exited with 1"):
         spice.run("model_cap.sp", tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice")
+
+
+def test_unknown_argument_fails_before_any_run(monkeypatch):
+    monkeypatch.setattr(bench.sys, "argv", ["bench", "--parameter"])
+    monkeypatch.setattr(bench, "Run", lambda: pytest.fail("a run was started"))
+    with pytest.raises(ValueError, match="unknown arguments"):
+        bench.main()
+
+
+def test_parameters_print_the_capacitances_alone(monkeypatch, capsys):
+    class FakeRun:
+        vdd = 1.2
+
+    def cell(vwl, vbl):
+        return 60e-6
+
+    monkeypatch.setattr(bench.sys, "argv", ["bench", "--parameters"])
+    monkeypatch.setattr(bench, "Run", FakeRun)
+    monkeypatch.setattr(bench, "cell_currents", lambda run: (cell, cell, 0.69))
+    monkeypatch.setattr(bench, "capacitances", lambda run, trip: {"c_bl": 20.3e-15, "c_rbl": 21.0e-15})
+    monkeypatch.setattr(bench, "chain", lambda *args: pytest.fail("the chain ran"))
+    bench.main()
+    out = capsys.readouterr().out
+    assert "c_bl_ff = 20.3\n" in out and "c_rbl_ff = 21\n" in out and "icell_ua = 60\n" in out
+    assert "dv_error_pct" not in out
