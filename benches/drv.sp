@@ -28,10 +28,14 @@ set wr_singlescale
 set wr_vecnames
 echo "vcell_v = $&vsup"
 
-* Supply steps of 10 mV down to 20 mV
+* Supply steps of 10 mV from 0.65 V down to 20 mV
 * Each sweep runs 50 mV past the array supply, because bitline leakage lifts
 * the nodes above a very low supply and the curves must still cross.
+* Steps above 0.65 V hold both states by a wide margin and set no figure, so
+* the sweep starts at the first step of the same 10 mV grid below 0.65 V.
 let supply = $&vsup
+let skipped = ceil((supply - 0.65) / 0.01)
+let supply = supply - 0.01 * skipped
 let first = 1
 while supply > 0.015
   alter vdda $&supply
