@@ -169,7 +169,7 @@ demo: all
 	signoff sim signoff/forbit.toml power --corner tt -j 1
 	$(PYTHON) -m measure.readback power --outputs $(DEMO_RUN)/readback.txt --cells $(DEMO_RUN)/cells.txt
 
-# checkerboard march at the typical corner, about half an hour on one core
+# march at the typical corner, about half an hour on one core
 march: all
 	signoff sim signoff/forbit.toml macro --corner tt -j 1
 	@cat build/signoff/forbit.sim.macro/spec/macro/tt/post.log

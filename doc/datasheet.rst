@@ -148,29 +148,35 @@ bitline, and the sae driver (a NAND2 with the read window, then a 28 um
 inverter at 0.14 um) carries the edge into the 242 fF of the 16 sense
 amplifiers and the sae wire. The replica word line carries the twelve
 active cells and the estimated wire of 16 columns, so it rises like a real
-word line. The table gives the figures of the CI run of section 4.
+word line.
 
-The table below gives the figures of the access bench (least and greatest
-differential at sae over the 16 columns and six reads, delay from the
-detector's output to sae) and of the replica bench (replica word line's 90%
-point after a real word line's).
+The table below gives the least and greatest differential at sae over every
+column and read, from the march at tt, ff, sf and fs (both checkerboards and
+two solid words read right after writes of their complement, 34 reads) and
+from the access bench at ss (seven reads), with the delay from the detector's
+output to sae and the replica word line's 90% point after a real word
+line's from the replica bench, and the access time. The figures are from
+the CI run of section 4, except the access times at tt, ff, sf and fs,
+which the access bench no longer runs in CI and which are from the CI run
+of commit 13fc2f6 on the same circuit.
 
 ==================  =================  ================  ===============  ===========
 Corner              Differential, mV   sae after         rwl lag, ps      Access, ns
                                        detector, ns
 ==================  =================  ================  ===============  ===========
-tt, 1.2 V, 27 C     364.4 to 392.6     0.085             10.1             2.01
-ss, 1.08 V, -40 C   323.3 to 348.7     0.129             8.0              3.08
-ss, 1.08 V, 125 C   304.2 to 326.9     0.130             12.8             3.28
-ff, 1.32 V, -40 C   411.0 to 438.0     0.058             7.0              1.33
-sf, 1.08 V, -40 C   301.9 to 322.3     0.105             5.0              2.46
-fs, 1.08 V, 125 C   339.9 to 369.2     0.109             15.2             2.68
+tt, 1.2 V, 27 C     360.0 to 389.6     0.086             10.1             2.01
+ss, 1.08 V, -40 C   323.3 to 348.7     0.128             8.0              3.08
+ss, 1.08 V, 125 C   304.2 to 326.9     0.131             12.8             3.28
+ff, 1.32 V, -40 C   403.8 to 438.7     0.059             7.0              1.33
+sf, 1.08 V, -40 C   301.3 to 322.8     0.104             5.0              2.46
+fs, 1.08 V, 125 C   336.6 to 365.9     0.111             15.2             2.68
 ==================  =================  ================  ===============  ===========
 
 The differential is least at sf and at ss, 125 C, where the cell current is
 least against the driver's delay, and greatest at ff, where each picosecond
-after the detector adds about 4 mV. It stays 130 mV above the floor of
-170 mV and 62 mV under the ceiling of 500 mV.
+after the detector adds about 4 mV. It stays 131 mV above the floor of
+170 mV and 61 mV under the ceiling of 500 mV. On the access bench at ss, the
+row sense_enable_after_detector gives 0.130 ns at 125 C.
 
 4. Electrical characteristics
 =============================
@@ -178,8 +184,8 @@ after the detector adds about 4 mV. It stays 130 mV above the floor of
 The table gives every row of the specification with its limit, the figure,
 the corner at which the figure was taken and whether it comes from the model,
 the schematic or the extracted column. Every figure is from the CI run of
-commit 13fc2f6 on 2026-12-26 (``.ci/run`` on a clean clone with an empty
-HOME, ``signoff run`` on both configurations), where the figure is the worst
+commit b0aeab2 on 2026-12-26 (``.ci/run`` on a clean clone with an empty
+HOME, pinned to two cores, ``signoff run`` on both configurations), where the figure is the worst
 over the corners and samples that the row names. "Extracted column" means
 that the drawn column, as extracted by Magic (capacitance only), was
 simulated with every other block on its schematic and the sequencer as its
@@ -190,7 +196,7 @@ configurations.
 =======================  ======================  =====================  ==================  =========  ================
 Row                      Limit                   Where                  Figure              Source     Status
 =======================  ======================  =====================  ==================  =========  ================
-function_typical         0 bits read wrong       tt, 64-cycle march     0 bits              extracted  met
+function_typical         0 bits read wrong       tt, 69-cycle march     0 bits              extracted  met
 function                 0 bits read wrong       all five corners       0 bits at each      extracted  met
 access_time              at most 6 ns            ss, 1.08 V, -40/125 C  3.28 ns at 125 C    extracted  met
 read_snm                 at least 50 mV          every corner, 1.08 V,  125.2 mV at ff      schematic  met
@@ -228,10 +234,10 @@ standby_exit_and_reset            0 bits read wrong          tt                 
 sequencer_ordering                0 outputs wrong            RTL, Icarus            0 of 246
 reads_after_complement            0 bits read wrong          tt, ff, sf, fs         0 bits
 reads_after_complement_slow       0 bits read wrong          ss, -40 and 125 C      0 bits
-sense_differential                170 to 500 mV, least       tt, ff, sf, fs         301.9 mV at sf,
-                                                                                    411.0 mV at ff
+sense_differential                170 to 500 mV, least       tt, ff, sf, fs         301.3 mV at sf,
+                                                                                    403.8 mV at ff
 sense_differential_slow           170 to 500 mV, least       ss, -40 and 125 C      304.2 mV at 125 C
-sense_differential_ceiling        at most 500 mV, greatest   tt, ff, sf, fs         438.0 mV at ff
+sense_differential_ceiling        at most 500 mV, greatest   tt, ff, sf, fs         438.7 mV at ff
 sense_differential_ceiling_slow   at most 500 mV, greatest   ss, -40 and 125 C      348.7 mV at -40 C
 sense_enable_after_detector       at most 0.15 ns            ss, 1.08 V, 125 C      0.130 ns
 replica_differential              170 to 500 mV              every corner           307.2 mV at sf,
@@ -255,7 +261,7 @@ reads_at_60_percent_duty          0 bits read wrong          ss, 1.08 V, 125 C  
 cells_kept_at_60_percent_duty     0 cells changed            ss, 1.08 V, 125 C      0 cells
 decoder_one_hot                   0 cycles wrong             every corner           0
 column_read_write                 0 errors                   every corner           0
-sense_offset_sigma                at most 15 mV              every corner, 30 runs  14.51 mV at fs
+sense_offset_sigma                at most 15 mV              every corner, 30 runs  10.73 mV at fs
 cell_read_current                 at least 15 uA             ss, 1.08 V, -40 C      32.78 uA
 model_dv_at_sae                   at least 170 mV            every corner           293.2 mV at sf
 model_dv_100ps                    within 10%                 every corner           7.65% at ss
@@ -274,17 +280,16 @@ model_access_budget (stretch)     at most 3.5 ns             ss, -40 and 125 C  
 model_error_budget (stretch)      at most 1e-12 per bit      every corner           5.9e-35 at ss
 ================================  =========================  =====================  ==================
 
-The sense offset row ran at tt, ss and sf until the margin sweep of section
-5 found the widest spread at fs. In the CI run above its corner list had
-been taken out, so it ran at tt alone (9.62 mV), because mismatch samples
-run at the typical corner unless a row names more. It now names all five,
-and the CI run of commit 5f7b824 (SIGNOFF PASS on both configurations, every
-other figure as above) gave 9.62 mV at tt, 8.69 at ss, 9.92 at ff, 9.44 at
-sf and 14.51 at fs. The
-offset runs on the extracted column with its write driver's d input
-switching 0.2 ns before sae, a late D edge that the macro no longer makes
-on a read. That edge moves the offset's mean by about 40 mV but not its
-sigma. The bounds of the timing rows come from what each event must leave
+The sense offset row runs at all five corners on the extracted column with
+its write driver, whose d input is held low through the decision, as the
+macro holds D on a read. Each search step takes the sign of the latch's own
+split 2.9 ns after sae. Before, a d edge 0.2 ns ahead of sae moved the mean
+by about 40 mV, and steps read from out - outb near the trip point followed
+noise, which had widened the spread at fs from about 10.7 to 14.5 mV (note
+"Sense offset with d held still"). In the CI run of section 4 the sigma is
+10.08 mV at tt, 8.98 at ss, 10.33 at
+ff, 9.10 at sf and 10.73 at fs, and the means in the runs of that note are
+3.2 to 7.1 mV. The bounds of the timing rows come from what each event must leave
 to the next: the word line must stay up long enough for the far-end write
 (it failed at 7.5 ns and held at 8.0 ns of wl_en at ss, -40 C in copies of
 the far-end write deck) and short enough for 3 ns of precharge with CLK high
@@ -314,11 +319,10 @@ Retention, mV     fs, 1.08 V, 125 C  133.6  16.5   183.1 (mean + 3s)  <= 600  <=
 Read current, uA  ss, 1.08 V, -40 C  32.58  2.3    27.29 (least)      >= 15   >= 15
 ================  =================  =====  =====  =================  ======  ======
 
-The offset sigma over 40 seeds is 9.6 mV at tt, 8.4 at ss, 9.7 at ff, 8.8 at
-sf and 14.7 at fs, 1.08 V, 125 C, which is 0.3 mV inside the limit (14.5 mV
-over the 30 seeds that CI uses). The sense offset row now runs at every
-corner, because it had left fs out. The mean of 42 to 50 mV comes from the
-testbench's late D edge (section 4). The read current spread is 7.1% sigma
+The offset sigma over 40 seeds was 9.6 mV at tt, 8.4 at ss, 9.7 at ff, 8.8 at
+sf and 14.7 at fs, 1.08 V, 125 C, and its mean 42 to 50 mV, on the offset
+bench before its fix (section 4). The sweep has not been rerun on the fixed
+bench, whose 30 seeds give 10.7 mV at fs. The read current spread is 7.1% sigma
 over mean against a budget of 12%. The hold, read and write butterflies of
 the nominal cell at tt, 1.2 V, 27 C are shown below (``make plots``, commit
 e9e3ba2).

@@ -15,8 +15,10 @@ finding below is a case worked by hand that breaks the plan, with the fix that
 was taken and the test or run that covers it. No requirement was eased. A
 second reading of the plan added cases R1 to R3, and the review of the first
 cut, in which every block was transistors on the schematic, added R4 to R12.
-The review of the signed-off first revision added R13 to R23, and the review
-of the plan of the second revision (architecture, section 10) R24 to R28.
+The review of the signed-off first revision added R13 to R23, the review
+of the plan of the second revision (architecture, section 10) R24 to R28,
+the review of its read path and model R29 and R30, and the review of the
+plan of the drawn array, retention and assembly R31 to R35.
 Results name the run that made them; "open" means that the covering part is
 not built yet, and every such item stands in the pending list of the
 sign-off.
@@ -455,4 +457,58 @@ The table below lists every finding, its severity, the fix and its coverage.
      - serious, moderate
      - Open: the retention mode is a later step of the revision.
      - Open.
-
+   * - R29
+     - The plan's model section gave the replica four active cells, while
+       the built replica column has twelve.
+     - minor
+     - The architecture's model section gives twelve. The model bench takes
+       the ratio of replica to cell current from its own DC runs.
+     - The model bench prints replica_cells, the replica current over one
+       cell's: 12 at tt, 27 C and 12.0011 at tt, 125 C (`signoff sim
+       signoff/forbit.toml model --corner tt`, 2026-12-26). The replica
+       spread term of the error probability is scaled by it.
+   * - R30
+     - The sense offset bench raised d 0.2 ns before sae, which the macro no
+       longer does on a read.
+     - moderate
+     - d is held low through the whole decision, sae fires at 0.1 ns, and
+       each search step takes the sign of the latch's own split at 3 ns (note
+       "Sense offset with d held still"). The old steps read out - outb at
+       2.5 ns, when near the trip point both outputs were still low, which
+       had widened the spread at fs.
+     - sense_offset_sigma over 30 samples, `signoff sim` at each corner,
+       2026-12-26: mean 4.15, 3.15, 4.13, 3.19 and 7.14 mV and sigma 10.08,
+       8.98, 10.33, 9.10 and 10.73 mV at tt, ss, ff, sf and fs, against
+       46.28 and 42.64 mV of mean and 9.62 and 14.51 mV of sigma at tt and
+       fs before. The CI run of commit b0aeab2, 2026-12-26, gave the same
+       sigmas, 10.73 mV at fs the widest.
+   * - R31
+     - The CI cannot finish on a two-core host.
+     - serious
+     - The access bench runs at ss alone, the sense window comes from the
+       march, runs whose length or tolerance sets no figure are shortened,
+       and the tests and configurations run side by side (note "CI run CPU
+       time").
+     - The CI run of commit b0aeab2 on a clean clone pinned to two cores,
+       2026-12-26: SIGNOFF PASS on both configurations, 16,884 s of CPU time
+       (281 minutes) and 2 hours 26 minutes. Not met: the budget of 170
+       CPU-minutes, and CI's 120 minutes on a two-core host. The five
+       marches took 160 CPU-minutes, 32 each. ci_cpu_time stands in the
+       pending list.
+   * - R32
+     - Taking the sense window from the march would judge it on the easy
+       pattern.
+     - serious
+     - The march gains five cycles: 0xFFFF read from word 0 right after 0x0000
+       is written to word 15, and 0x0000 read from word 15 right after
+       0xFFFF is written to word 1, with D held at the complement through
+       each read. It prints the least and greatest differential at sae over
+       every column and read of both patterns, and the reads after a
+       complement on their own.
+     - Own rows sense_differential, sense_differential_ceiling and
+       reads_after_complement at tt, ff, sf and fs from the march, and their
+       _slow rows from the access bench at ss, -40 and 125 C. Unit tests of
+       the sequence and the figures (tests/test_march.py). In the CI run of
+       commit b0aeab2, 2026-12-26: 0 bits wrong in every march and in every
+       read after a complement, least differential 301.3 mV (sf) and greatest
+       438.7 mV (ff), against 301.9 and 438.0 mV on the access bench before.

@@ -10,13 +10,13 @@ synthesised onto the kit's standard cells and simulated as their transistor
 netlists.
 
 The table below gives every row of the specification with its figure, from
-the CI run of commit 13fc2f6 on 2026-12-26 (section 3). "Extracted" is the
+the CI run of commit b0aeab2 on 2026-12-26, pinned to two cores (section 3). "Extracted" is the
 macro with the drawn column as Magic extracts it and the routed sequencer
 with the flow's wire capacitance, every other block on its schematic.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| function_typical | 0 bits read wrong | 0 bits | tt, 64-cycle march | extracted |
+| function_typical | 0 bits read wrong | 0 bits | tt, 69-cycle march | extracted |
 | function | 0 bits read wrong | 0 bits at each | all five corners | extracted |
 | access_time | at most 6 ns | 3.28 ns | ss, 1.08 V, 125 C (3.08 ns at -40 C) | extracted |
 | read_snm | at least 50 mV, mean - 3 sigma | 125.2 mV | ff, 1.08 V, 125 C | schematic |
@@ -112,40 +112,45 @@ edge of CLK.
 The datasheet in doc/ gives every row of the specification and every own row
 with its limit, figure, corner, run and source, together with the timing,
 the sense timing at each corner, the margins under mismatch and the area.
-Its figures are from the CI run of commit 13fc2f6 on 2026-12-26 (`.ci/run`
-on a clean clone with an empty HOME, `signoff run` on both configurations),
-unless a row says otherwise. It ended SIGNOFF PASS for both configurations:
-59 of 59 rows of the macro and 4 of 4 planted faults, and 325 tests passed.
+The table above and the figures below are from the CI run of commit b0aeab2
+on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, pinned to two
+cores with `taskset -c 0,1`, `signoff run` on both configurations). It ended
+with exit status 0 and SIGNOFF PASS for both configurations: 59 of 59 rows
+of the macro and 4 of 4 planted faults, 6 of 6 checks of the column, and
+340 tests passed.
 
-The sense amplifiers fire at 301.9 to 438.0 mV of bitline differential over
-the corners, 0.058 to 0.130 ns after the replica detector, and the replica
-word line comes 5 to 15 ps after a real one. The access time at ss, 1.08 V,
-125 C is 3.28 ns, short of the architecture's 3.2 ns budget for this
-revision.
+The march reads both checkerboards and then solid words right after writes
+of their complement with D held, and the sense window is judged on it at tt,
+ff, sf and fs and on the access bench at ss, 1.08 V, -40 and 125 C. The
+sense amplifiers fire at 301.3 to 438.7 mV of bitline differential over the
+corners, and the replica word line comes 5.0 to 15.2 ps after a real one. The
+access time at ss, 1.08 V, 125 C is 3.28 ns (3.08 ns at -40 C), short of the architecture's
+3.2 ns budget for this revision.
 
 The model reads through the macro's own control block and is held to the
 extracted column at 100, 200 and 400 ps after the word line and on the time
-of sense enable, within 10% at every corner (worst 7.65%), and to the
-transistor read on access (5.75% at ss, 125 C). Its noise term is taken at
-the sensing phase (0.56 to 1.38 mV rms), and its read error probability with
-every sampled sigma at its 95% confidence limit is at most 1.2e-21 per bit.
+of sense enable, within 10% at every corner, and to the transistor read on
+access. Its noise term is taken at the sensing phase, and its read error
+probability with every sampled sigma at its 95% confidence limit is
+at most 1.2e-21 per bit. The sense offset bench holds d still through the decision, as
+the macro does on a read, and reads each search step from the latch's own
+split. Its sigma over 30 samples is 8.98 to 10.73 mV over the five corners,
+against 14.51 mV at fs on the earlier bench.
 
-The CI run of commit 5f7b824, in which the sense offset row runs at all five
-corners (14.51 mV at fs), also ended SIGNOFF PASS on both configurations with
-the same figures. It took 2,188 s (36 minutes) on 8 cores and 14,515 s (242
-minutes) of CPU time (user plus sys), and that of 13fc2f6 2,236 s and
-14,665 s, against the architecture's 150 CPU-minutes and CI's 30-minute
-aim. Neither is met, and the CPU time stands in
-signoff/pending with its figures. The five 64-cycle marches take about 123
-of those minutes. A march traced with ngspice's rusage spends 92% of its time
-evaluating the macro's 4,000 PSP devices, at 4.5 iterations a timepoint, with
-no single event standing out (design review record, R23).
+The run took 16,884 s of CPU time (281 minutes, user plus sys) and 2 hours
+26 minutes on the two cores. It misses the architecture's 170 CPU-minutes,
+and on a two-core host CI's 120-minute limit would stop it, so ci_cpu_time
+stands in signoff/pending with the three attempts of the CI time record
+(note "CI run CPU time"). The five 69-cycle marches took 160 of those
+minutes, 32 each, and no setting of the solver that was tried cuts them
+without moving the differential at sae.
 
 The planted faults were caught in the same run: the swapped sense outputs by
-access_time, the read window opened on writes by sequencer_ordering, the
-clock gate on the registered enable by sequencer_bench, the replica
-bitline's wire typed ten times too large by replica_bitline_capacitance, and
-a bitline via left out at the sense amplifier by the column's LVS.
+reads_at_60_percent_duty, the read window opened on writes by
+sequencer_ordering, the clock gate on the registered enable by
+sequencer_bench, the replica bitline's wire typed ten times too large by
+replica_bitline_capacitance (on the model's capacitance block runs), and a
+bitline via left out at the sense amplifier by the column's LVS.
 
 ## 4. Use
 
@@ -156,8 +161,8 @@ on PATH). The run times are CPU times on one core of this machine.
 | Command | What it does | Run time |
 |---|---|---|
 | `make demo` | Builds the leaf netlists, the drawn column and the sequencer, then writes four words at the typical corner, reads each back in the next cycle (the power sequence, 8 cycles) and prints every word read back | about 3 minutes |
-| `make march` | The 64-cycle checkerboard march at the typical corner, with every word read back | about 15 minutes |
-| `make check` | Builds everything, runs the unit tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/ | see section 3 |
+| `make march` | The 69-cycle march at the typical corner (both checkerboards, then solid words read after their complement), with every word read back and the least and greatest differential at sae | about 25 minutes |
+| `make check` | Builds everything, then runs the unit tests and `signoff run` on every configuration in signoff/ side by side, each into its own log under build/logs, and prints the tests' log, signoff/pending and each configuration's log once all have ended | see section 3 |
 | `make crossings`, `make margin-sweep`, `make grid` | The runs outside CI: each block's shortest bench at the corner crossings, the 40-seed margin sweep and the supply-temperature grid of the access time, each writing its table into doc/ | see each table |
 | `make model-grid` | The model bench at the five corners over five supplies and five temperatures, 125 points, writing its table and CSV into doc/ | 16,381 s of CPU, 54 minutes on 6 workers |
 | `make plots` | Runs the butterfly benches and the model bench at tt and draws the datasheet's curves into doc/ from them and from the model grid's CSV | about 2 minutes |
