@@ -283,7 +283,7 @@ model_error_budget (stretch)      at most 1e-12 per bit      every corner       
 The sense offset row runs at all five corners on the extracted column with
 its write driver, whose d input is held low through the decision, as the
 macro holds D on a read. Each search step takes the sign of the latch's own
-split 2.9 ns after sae. Before, a d edge 0.2 ns ahead of sae moved the mean
+split at 3 ns, about 2.8 ns after sae. Before, a d edge 0.2 ns ahead of sae moved the mean
 by about 40 mV, and steps read from out - outb near the trip point followed
 noise, which had widened the spread at fs from about 10.7 to 14.5 mV (note
 "Sense offset with d held still"). In the CI run of section 4 the sigma is
