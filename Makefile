@@ -103,28 +103,60 @@ $(FLOW_RPT): $(FLOW_NET) flow/address_check.tcl flow/constraint.sdc
 	@test -s $@ || { echo "no report $@"; exit 1; }
 
 # -----------------------------------------------------------------------------
-# Layout: the column, drawn by a Magic script, and the schematic LVS holds it to
+# Layout: the drawn blocks, each by its own Magic script, and the schematics
+# that LVS holds them to
 # -----------------------------------------------------------------------------
 .PHONY: layout
 MAGICRC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 COLUMN_LEAVES := bitcell precharge write_driver sense_amp
+DECODER_LEAVES := predecoder row_driver
+REPLICA_LEAVES := replica_cell precharge sae_driver
+ARRAY_LEAVES   := $(sort $(COLUMN_LEAVES) $(REPLICA_LEAVES))
 
-layout: build/layout/column.gds build/layout/column_schematic.spice
+layout: build/layout/column.gds build/layout/column_schematic.spice \
+        build/layout/row_decoder.gds build/layout/row_decoder_schematic.spice \
+        build/layout/replica_column.gds build/layout/replica_column_schematic.spice \
+        build/layout/array.gds build/layout/array_schematic.spice
 
-build/layout/column.gds: layout/column.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl > $(@D)/column.log 2>&1
-	@test -s $@ || { echo "no GDS in $@, see $(@D)/column.log"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/$*.log 2>&1
+	@test -s $@ || { echo "no GDS in $@, see $(@D)/$*.log"; exit 1; }
+
+# the array places the columns' and the replica's GDS
+build/layout/array.gds: build/layout/column.gds build/layout/replica_column.gds
 
 build/layout/column_schematic.spice: $(COLUMN_LEAVES:%=build/xschem/%.spice) spice/column.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
 
-# picture of the drawn column, committed; KLayout's Python ($PYTHON_EXE) draws it
+# The drawn decoder and replica carry their own wires, so the estimated wire
+# capacitors of their hand-written netlists stay out of the LVS schematic
+build/layout/row_decoder_schematic.spice: $(DECODER_LEAVES:%=build/xschem/%.spice) spice/row_decoder.spice
+	@mkdir -p $(@D)
+	cat $(filter build/xschem/%,$^) > $@
+	grep -iv '^cwire_' spice/row_decoder.spice >> $@
+
+build/layout/replica_column_schematic.spice: $(REPLICA_LEAVES:%=build/xschem/%.spice) spice/replica_column.spice
+	@mkdir -p $(@D)
+	cat $(filter build/xschem/%,$^) > $@
+	grep -iv '^cwire_' spice/replica_column.spice >> $@
+
+build/layout/array_schematic.spice: $(ARRAY_LEAVES:%=build/xschem/%.spice) spice/column.spice \
+                                    spice/replica_column.spice spice/array.spice
+	@mkdir -p $(@D)
+	cat $(filter build/xschem/%,$^) spice/column.spice > $@
+	grep -iv '^cwire_' spice/replica_column.spice >> $@
+	cat spice/array.spice >> $@
+
+# pictures of the drawn column, and of the decoder beside the array, committed;
+# KLayout's Python ($PYTHON_EXE) draws them
 .PHONY: layout-plot
 PYTHON_EXE ?= python3
-layout-plot: build/layout/column.gds scripts/plot_layout.py
+layout-plot: build/layout/column.gds build/layout/array.gds build/layout/row_decoder.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/column.gds column doc/column_layout.png
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/array.gds array doc/array_layout.png \
+	  build/layout/row_decoder.gds row_decoder
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

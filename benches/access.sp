@@ -21,10 +21,10 @@
 
 * sense path: detector, sense enable and every bitline pair
 .save v(xdut.rbl_done) v(xdut.sae)
-.save v(xdut.bl0) v(xdut.blb0) v(xdut.bl1) v(xdut.blb1) v(xdut.bl2) v(xdut.blb2) v(xdut.bl3) v(xdut.blb3)
-+ v(xdut.bl4) v(xdut.blb4) v(xdut.bl5) v(xdut.blb5) v(xdut.bl6) v(xdut.blb6) v(xdut.bl7) v(xdut.blb7)
-+ v(xdut.bl8) v(xdut.blb8) v(xdut.bl9) v(xdut.blb9) v(xdut.bl10) v(xdut.blb10) v(xdut.bl11) v(xdut.blb11)
-+ v(xdut.bl12) v(xdut.blb12) v(xdut.bl13) v(xdut.blb13) v(xdut.bl14) v(xdut.blb14) v(xdut.bl15) v(xdut.blb15)
+.save v(xdut.xarray.bl0) v(xdut.xarray.blb0) v(xdut.xarray.bl1) v(xdut.xarray.blb1) v(xdut.xarray.bl2) v(xdut.xarray.blb2) v(xdut.xarray.bl3) v(xdut.xarray.blb3)
++ v(xdut.xarray.bl4) v(xdut.xarray.blb4) v(xdut.xarray.bl5) v(xdut.xarray.blb5) v(xdut.xarray.bl6) v(xdut.xarray.blb6) v(xdut.xarray.bl7) v(xdut.xarray.blb7)
++ v(xdut.xarray.bl8) v(xdut.xarray.blb8) v(xdut.xarray.bl9) v(xdut.xarray.blb9) v(xdut.xarray.bl10) v(xdut.xarray.blb10) v(xdut.xarray.bl11) v(xdut.xarray.blb11)
++ v(xdut.xarray.bl12) v(xdut.xarray.blb12) v(xdut.xarray.bl13) v(xdut.xarray.blb13) v(xdut.xarray.bl14) v(xdut.xarray.blb14) v(xdut.xarray.bl15) v(xdut.xarray.blb15)
 .tran 1n {tstop}
 
 .control
@@ -33,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata readback.txt v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-wrdata sense.txt v(xdut.rbl_done) v(xdut.sae) v(xdut.bl0) v(xdut.blb0) v(xdut.bl1) v(xdut.blb1) v(xdut.bl2) v(xdut.blb2) v(xdut.bl3) v(xdut.blb3) v(xdut.bl4) v(xdut.blb4) v(xdut.bl5) v(xdut.blb5) v(xdut.bl6) v(xdut.blb6) v(xdut.bl7) v(xdut.blb7) v(xdut.bl8) v(xdut.blb8) v(xdut.bl9) v(xdut.blb9) v(xdut.bl10) v(xdut.blb10) v(xdut.bl11) v(xdut.blb11) v(xdut.bl12) v(xdut.blb12) v(xdut.bl13) v(xdut.blb13) v(xdut.bl14) v(xdut.blb14) v(xdut.bl15) v(xdut.blb15)
+wrdata sense.txt v(xdut.rbl_done) v(xdut.sae) v(xdut.xarray.bl0) v(xdut.xarray.blb0) v(xdut.xarray.bl1) v(xdut.xarray.blb1) v(xdut.xarray.bl2) v(xdut.xarray.blb2) v(xdut.xarray.bl3) v(xdut.xarray.blb3) v(xdut.xarray.bl4) v(xdut.xarray.blb4) v(xdut.xarray.bl5) v(xdut.xarray.blb5) v(xdut.xarray.bl6) v(xdut.xarray.blb6) v(xdut.xarray.bl7) v(xdut.xarray.blb7) v(xdut.xarray.bl8) v(xdut.xarray.blb8) v(xdut.xarray.bl9) v(xdut.xarray.blb9) v(xdut.xarray.bl10) v(xdut.xarray.blb10) v(xdut.xarray.bl11) v(xdut.xarray.blb11) v(xdut.xarray.bl12) v(xdut.xarray.blb12) v(xdut.xarray.bl13) v(xdut.xarray.blb13) v(xdut.xarray.bl14) v(xdut.xarray.blb14) v(xdut.xarray.bl15) v(xdut.xarray.blb15)
 linearize
 wrdata cells.txt all
 .endc

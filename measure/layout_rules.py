@@ -244,14 +244,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("gds")
     parser.add_argument("top")
-    parser.add_argument("--netlist", help="extracted netlist of the cell, for the bitline wiring")
+    parser.add_argument("--netlist", help="extracted netlist of the cell, for the wiring of --nets")
+    parser.add_argument("--nets", nargs="+", default=list(BITLINES),
+                        help="nets whose wiring is printed; bl and blb pairs also get their mismatch")
     args = parser.parse_args(argv)
 
     try:
         layout, cell = load(args.gds, args.top)
         violations, worst = lu_b(layout, cell)
         errors = wide_metal(layout, cell)
-        bitlines = wire_capacitance(args.netlist, args.top, BITLINES) if args.netlist else None
+        wiring = wire_capacitance(args.netlist, args.top, args.nets) if args.netlist else {}
     except LayoutError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 1
@@ -267,11 +269,14 @@ def main(argv=None):
     for rule, found, required in errors:
         print(f"layout_rules: {rule} space {found:.3f} um, rule {required:.3f} um",
               file=sys.stderr)
-    if bitlines:
-        true, complement = (bitlines[net] for net in BITLINES)
-        print(f"bl_wire_ff = {true * 1e15:.3f}")
-        print(f"blb_wire_ff = {complement * 1e15:.3f}")
-        print(f"bitline_wire_mismatch_pct = {200 * abs(true - complement) / (true + complement):.3f}")
+    for net, total in wiring.items():
+        print(f"{net}_wire_ff = {total * 1e15:.3f}")
+    for net, true in wiring.items():
+        match = re.fullmatch(r"bl(\d*)", net)
+        complement = wiring.get(f"blb{match.group(1)}") if match else None
+        if complement is not None:
+            print(f"bitline{match.group(1)}_wire_mismatch_pct = "
+                  f"{200 * abs(true - complement) / (true + complement):.3f}")
     return 0
 
 

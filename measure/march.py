@@ -3,6 +3,8 @@
 # =============================================================================
 """Words read back by the march, and the sense window over all its reads.
 
+The array's own testbench runs the solid words alone (--sequence solid).
+
 Every read of both patterns is checked as in readback. The reads that come
 right after a write of their complement with D held at it are counted again
 on their own (complement_read_errors). The least and greatest bitline
@@ -25,13 +27,14 @@ def main(argv=None):
     parser.add_argument("--outputs", default=readback.run_file("readback.txt"))
     parser.add_argument("--cells", default=readback.run_file("cells.txt"))
     parser.add_argument("--sense", default=readback.run_file("sense.txt"))
+    parser.add_argument("--sequence", default="macro", choices=("macro", "solid"))
     args = parser.parse_args(argv)
-    cycles = stimulus.march()
+    cycles = stimulus.SEQUENCES[args.sequence]()
     complements = stimulus.complement_checks(cycles)
     try:
         if not complements:
-            raise readback.ReadbackError("the march has no read after a write of its complement")
-        readback.check_cells(args.cells, "macro", cycles)
+            raise readback.ReadbackError("the sequence has no read after a write of its complement")
+        readback.check_cells(args.cells, args.sequence, cycles)
         outputs = readback.load(args.outputs)
         supply = float(np.median(readback.column(outputs, "vdd")))
         errors, words = readback.read_errors(outputs, stimulus.read_checks(cycles), supply)

@@ -24,7 +24,7 @@ from measure import stimulus
 LOW, HIGH = 0.2, 0.8
 
 # node q of bitcell k of column b, hierarchical or flattened by extraction
-CELL = re.compile(r"xcol(\d+)\.xcell(\d+)[._]q\)?$")
+CELL = re.compile(r"xcol(\d+)[._]xcell(\d+)[._]q\)?$")
 
 
 class ReadbackError(Exception):

@@ -22,8 +22,8 @@ def sense_points(vectors, cycles, supply):
         delays.append(t_sae - t_detector)
         differentials = []
         for bit in range(stimulus.BITS):
-            bl = np.interp(t_sae, times, readback.column(vectors, f"xdut.bl{bit}"))
-            blb = np.interp(t_sae, times, readback.column(vectors, f"xdut.blb{bit}"))
+            bl = np.interp(t_sae, times, readback.column(vectors, f"xdut.xarray.bl{bit}"))
+            blb = np.interp(t_sae, times, readback.column(vectors, f"xdut.xarray.blb{bit}"))
             differentials.append(bl - blb if (expect >> bit) & 1 else blb - bl)
         least.append(min(differentials))
         greatest.append(max(differentials))

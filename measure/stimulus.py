@@ -93,6 +93,12 @@ def march():
     return cycles + solid_after_complement(0, WORDS - 1, 1)
 
 
+def solid():
+    """Solid words alone, 0xFFFF from the near word and 0x0000 from the far
+    one, each read right after a write of its complement."""
+    return solid_after_complement(0, WORDS - 1, 1)
+
+
 def access():
     """Far and near words with every output bit toggling on each read, then
     solid words read right after a write of their complement, with D held at
@@ -167,7 +173,7 @@ def events():
 
 
 SEQUENCES = {"macro": march, "access": access, "power": power, "standby": standby,
-             "events": events, "duty": access}
+             "events": events, "duty": access, "solid": solid}
 
 # clock high time where it is not half the period: the access sequence with
 # CLK high for 60% of the cycle

@@ -2,9 +2,9 @@
 # =============================================================================
 # gen_forbit.py  Types out the regular top-level netlist
 # =============================================================================
-"""Write spice/forbit.spice, the macro's top level of 16 identical columns,
-benches/cells_save.inc, the storage nodes that macro benches save, and
-benches/cells_ic.inc, the array's power-up state."""
+"""Write spice/forbit.spice, the macro's top level around the array of 16
+identical columns, benches/cells_save.inc, the storage nodes that macro
+benches save, and benches/cells_ic.inc, the array's power-up state."""
 
 import pathlib
 import sys
@@ -150,27 +150,22 @@ def netlist():
         f"xctl CLK RST_N EN WE {bus('A', 4)} {bus('D', BITS)} {bus('a_q', 4)} {bus('d_q', BITS)} "
         f"wl_en pre_n we_en read_window {word_lines} rwl VDD VSS forbit_control",
         "",
-        "* replica column, with the sense enable driver",
-        "xrep rwl pre_n read_window rbl_done rbl sae VDD VDDA VSS replica_column",
+        "* array: sixteen columns and the replica column",
+        f"xarray {word_lines} rwl pre_n we_en sae read_window rbl_done rbl {bus('d_q', BITS)} "
+        f"{bus('out', BITS)} {bus('outb', BITS)} VDD VDDA VSS array",
         "",
-        "* columns and output latches",
+        "* output latches",
     ]
-    for bit in range(BITS):
-        lines.append(
-            f"xcol{bit} {word_lines} pre_n we_en d_q{bit} sae out{bit} outb{bit} "
-            f"bl{bit} blb{bit} VDD VDDA VSS column"
-        )
-    lines.append("")
     for bit in range(BITS):
         lines.append(f"xout{bit} outb{bit} out{bit} Q{bit} VDD VSS forbit_output")
     lines += ["", ".ends forbit", ""]
     return "\n".join(lines)
 
 
-# The drawn column is simulated as its flat extracted netlist, in which the
-# node q of bitcell k is xcellk_q
+# The drawn array is simulated as its flat extracted netlist, in which the
+# node q of bitcell k of column b is xcolb_xcellk_q
 def cell_node(bit, word, node):
-    return f"xdut.xcol{bit}.xcell{word}_{node}"
+    return f"xdut.xarray.xcol{bit}_xcell{word}_{node}"
 
 
 def cells_save():

@@ -39,33 +39,33 @@ xrow_replica vdd vdd wl_en rwl vdd vss row_driver
 * of Metal3 from each driver to the first column are estimated here, at
 * 0.2 fF/um. The replica column carries the rest of rwl.
 
-cwl0   wl0   vss 1f
-cwl1   wl1   vss 1f
-cwl2   wl2   vss 1f
-cwl3   wl3   vss 1f
-cwl4   wl4   vss 1f
-cwl5   wl5   vss 1f
-cwl6   wl6   vss 1f
-cwl7   wl7   vss 1f
-cwl8   wl8   vss 1f
-cwl9   wl9   vss 1f
-cwl10  wl10  vss 1f
-cwl11  wl11  vss 1f
-cwl12  wl12  vss 1f
-cwl13  wl13  vss 1f
-cwl14  wl14  vss 1f
-cwl15  wl15  vss 1f
-crwl   rwl   vss 1f
+cwire_wl0   wl0   vss 1f
+cwire_wl1   wl1   vss 1f
+cwire_wl2   wl2   vss 1f
+cwire_wl3   wl3   vss 1f
+cwire_wl4   wl4   vss 1f
+cwire_wl5   wl5   vss 1f
+cwire_wl6   wl6   vss 1f
+cwire_wl7   wl7   vss 1f
+cwire_wl8   wl8   vss 1f
+cwire_wl9   wl9   vss 1f
+cwire_wl10  wl10  vss 1f
+cwire_wl11  wl11  vss 1f
+cwire_wl12  wl12  vss 1f
+cwire_wl13  wl13  vss 1f
+cwire_wl14  wl14  vss 1f
+cwire_wl15  wl15  vss 1f
+cwire_rwl   rwl   vss 1f
 
 * predecode lines and wl_en, one decoder height each
-clow0  low0  vss 8f
-clow1  low1  vss 8f
-clow2  low2  vss 8f
-clow3  low3  vss 8f
-chigh0 high0 vss 8f
-chigh1 high1 vss 8f
-chigh2 high2 vss 8f
-chigh3 high3 vss 8f
-cwl_en wl_en vss 8f
+cwire_low0  low0  vss 8f
+cwire_low1  low1  vss 8f
+cwire_low2  low2  vss 8f
+cwire_low3  low3  vss 8f
+cwire_high0 high0 vss 8f
+cwire_high1 high1 vss 8f
+cwire_high2 high2 vss 8f
+cwire_high3 high3 vss 8f
+cwire_wl_en wl_en vss 8f
 
 .ends row_decoder

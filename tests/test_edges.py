@@ -107,7 +107,7 @@ def synthetic_sense(tmp_path, sae_delay=0.1e-9, differentials=None, detector_ram
     grid = np.arange(0.0, stimulus.stop_time(cycles), step)
     detector = np.zeros_like(grid)
     enable = np.zeros_like(grid)
-    lines = {f"xdut.{side}{bit}": np.full_like(grid, supply)
+    lines = {f"xdut.xarray.{side}{bit}": np.full_like(grid, supply)
              for bit in range(stimulus.BITS) for side in ("bl", "blb")}
     for index, _, word in stimulus.read_checks(cycles):
         edge = stimulus.edge_time(index)
@@ -124,7 +124,7 @@ def synthetic_sense(tmp_path, sae_delay=0.1e-9, differentials=None, detector_ram
             # the side opposite the stored value discharges; a negative dv
             # discharges the other one
             falling = "blb" if reads_one == (dv > 0) else "bl"
-            lines[f"xdut.{falling}{bit}"][inside] = supply - abs(dv) * fall
+            lines[f"xdut.xarray.{falling}{bit}"][inside] = supply - abs(dv) * fall
     names = ["time", "v(xdut.rbl_done)", "v(xdut.sae)"] + [f"v({name})" for name in lines]
     table = np.column_stack([grid, detector, enable, *lines.values()])
     np.savetxt(tmp_path / "sense.txt", table, header=" ".join(names), comments="")

@@ -11,7 +11,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
-@pytest.mark.parametrize("sequence", ["macro", "access", "power", "standby", "events", "duty"])
+@pytest.mark.parametrize("sequence", ["macro", "access", "power", "standby", "events", "duty", "solid"])
 def test_stimulus_is_current(tmp_path, sequence):
     target = tmp_path / f"stim_{sequence}.inc"
     subprocess.run([sys.executable, "-m", "measure.stimulus", sequence, str(target)],

@@ -303,6 +303,39 @@ def test_netlist_without_the_cell_or_its_bitline_fails(tmp_path):
     assert_fails(run_netlist(clean_gds(tmp_path), path))
 
 
+NUMBERED = """* array, extracted
+.subckt column wl0 rwl vss
+Cw0 bl0 blb0 1f
+Cw1 bl0 vss 10f
+Cw2 blb0 vss 12f
+Cw3 rwl vss 28f
+Cw4 bl15 vss 13f
+.ends
+"""
+
+
+def run_nets(tmp_path, *nets):
+    path = tmp_path / "column.spice"
+    path.write_text(NUMBERED)
+    return subprocess.run([sys.executable, "-m", "measure.layout_rules", str(clean_gds(tmp_path)),
+                           TOP, "--netlist", str(path), "--nets", *nets],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_named_nets_and_numbered_bitline_pair(tmp_path):
+    # a numbered pair gets its own mismatch; a net without its pair gets none
+    found = figures(run_nets(tmp_path, "bl0", "blb0", "rwl", "bl15"))
+    assert found["bl0_wire_ff"] == pytest.approx(11.0, abs=1e-3)
+    assert found["blb0_wire_ff"] == pytest.approx(13.0, abs=1e-3)
+    assert found["rwl_wire_ff"] == pytest.approx(28.0, abs=1e-3)
+    assert found["bitline0_wire_mismatch_pct"] == pytest.approx(16.667, abs=1e-2)
+    assert "bitline15_wire_mismatch_pct" not in found
+
+
+def test_named_net_missing_from_the_netlist_fails(tmp_path):
+    assert_fails(run_nets(tmp_path, "bl0", "sae"))
+
+
 @pytest.mark.parametrize("text, farads", [("1.75e-15", 1.75e-15), ("83f", 83e-15), ("83fF", 83e-15),
                                           ("0.5p", 0.5e-12), ("2e-3meg", 2e3), ("400a", 400e-18)])
 def test_spice_values_take_their_scale(text, farads):
