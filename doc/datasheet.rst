@@ -483,11 +483,25 @@ runs behind each entry.
 
 One column (16 bitcells, the precharge and equalizer, the write driver and
 the sense amplifier) is drawn at a pitch of 3.6 um and a height of 78.47 um,
-282.49 um2, so that 16 copies abut into a core of 4,520 um2. The sequencer
-is placed and routed by the stock flow, where its cells take 1,401 um2 in a
-core of 4,226 um2 (33% utilisation, ``make sequencer``). The macro is
-estimated at about 7,850 um2 with the replica column, the row decoder and the
-output latches, which are not drawn, and the sequencer's cells.
+282.49 um2. Sixteen copies abut into the core, and the replica column, drawn
+at the same pitch with its detector and sae driver, ends the word lines. The
+replica word line runs over the top of the core on Metal3. The array
+(``make layout``, layout/array.tcl) measures 4,821.8 um2 and passes the kit's
+DRC decks and LVS as one block. The row decoder is drawn at the bitcell row
+pitch left of the core, each driver's output on its word line's track, and
+measures 1,268.7 um2. The sequencer is placed and routed by the stock flow,
+where its cells take 1,401 um2 in a core of 4,226 um2 (33% utilisation,
+``make sequencer``). Decoder and array together span 77.0 by 81.3 um. With
+the sequencer as a strip of about 85 by 30 to 35 um under them (architecture,
+section 10.2), the macro's outline comes to about 85 by 111 to 116 um, 9,500
+to 9,900 um2, before the output latches are drawn.
+
+The picture below shows the row decoder (left) and the array, with the
+column peripheries below the cells and the replica column on the right.
+
+.. image:: array_layout.png
+
+The drawn column alone is shown below, turned with its cells on the left.
 
 .. image:: column_layout.png
 

@@ -194,9 +194,9 @@ The sources are laid out as follows.
 | flow/ | Settings, constraints and hooks of the stock OpenROAD flow for the sequencer, and the address check after it (address_check.tcl); scripts/netlist_spice.py writes the routed and the synthesised netlists as SPICE with Yosys write_spice |
 | model/ | Read-path model (read_path.py), the sense amplifier's noise figure (noise.py) and the model bench that simulates its blocks and checks it against the extracted column (bench.py) |
 | benches/ | ngspice testbenches; model_*.sp are the block runs of the model bench; stim_*.inc are typed out by measure/stimulus.py, cells_*.inc by scripts/gen_forbit.py |
-| measure/ | Measurement code run after the benches (SNM, retention, read-back, access time, supply current) and on the drawn column (LU.b, wide-metal spacing, bitline wiring) |
-| layout/ | column.tcl, the Magic script that draws the column; scripts/plot_layout.py draws doc/column_layout.png from its GDS |
-| signoff/ | Sign-off configurations (forbit.toml for the macro, column.toml for the drawn column), the locked limits and the pending list |
+| measure/ | Measurement code run after the benches (SNM, retention, read-back, access time, supply current) and on the drawn blocks (LU.b, wide-metal spacing, wiring of named nets) |
+| layout/ | The Magic scripts of the drawn blocks (column.tcl, replica_column.tcl, row_decoder.tcl), array.tcl, which places sixteen columns and the replica column into the array, and draw.tcl, the drawing procedures they share; scripts/plot_layout.py draws doc/column_layout.png and doc/array_layout.png from their GDS |
+| signoff/ | Sign-off configurations (forbit.toml for the macro, column.toml, array.toml and row_decoder.toml for the drawn blocks), the locked limits and the pending list |
 | sweeps/ | Configuration of the corner crossings, run by scripts/sweeps.py outside CI |
 | tests/ | Unit tests, the sequencer's Icarus testbench and cocotb bench (sequencer_bench.py), test inputs (cases/) and planted faults (faults/) |
 | doc/ | Datasheet, bitcell sizing, plan review record, sweep and grid records, and notes on design failures (notes/); the PNGs are drawn by scripts/plot_curves.py and scripts/plot_layout.py, model_grid.csv is written by scripts/sweeps.py |
