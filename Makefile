@@ -118,7 +118,7 @@ layout: build/layout/column.gds build/layout/column_schematic.spice \
         build/layout/replica_column.gds build/layout/replica_column_schematic.spice \
         build/layout/array.gds build/layout/array_schematic.spice
 
-build/layout/%.gds: layout/%.tcl layout/draw.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/bitcell.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/$*.log 2>&1
 	@test -s $@ || { echo "no GDS in $@, see $(@D)/$*.log"; exit 1; }

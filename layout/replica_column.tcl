@@ -4,10 +4,6 @@
 # Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/replica_column.tcl
 
-set W   3.6
-set c   [expr {$W / 2.0}]
-set H   2.95
-set BLX 1.08
 set DY  0
 
 drc off
@@ -17,13 +13,7 @@ box 0 0 0 0
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# cell frame of the column
-set YN  1.21
-set YP  2.34
-set YW  [expr {$YN - 0.75}]
-set YA  1.63
-set YB  1.97
-set NWB 1.8
+source [file join [file dirname [info script]] bitcell.tcl]
 
 set XRBL  [expr {$c + $BLX}]
 set XVDDA [expr {$c - $BLX}]
@@ -44,22 +34,8 @@ set FIRST 4
 # swings rail to rail on every read. The near storage node is tied to vdda,
 # which holds q at 0.
 proc replica_cell {k} {
-    global c W H YN YP YW YA YB NWB BLX XRWL FIRST
-    set ::Y0 [expr {$k * $H}]
-    set ::FL [expr {$k % 2}]
-    set sa [sdoff 0.2 0.13]
-    set sp [sdoff 0.4 0.13]
-    set su [sdoff 0.2 0.2]
-    dev n 0.2 0.13 [expr {$c - $sp*2 - $sa}] [ty $YN]
-    dev n 0.4 0.13 [expr {$c - $sp}] [ty $YN]
-    dev n 0.4 0.13 [expr {$c + $sp}] [ty $YN]
-    dev n 0.2 0.13 [expr {$c + $sp*2 + $sa}] [ty $YN]
-    dev p 0.2 0.2  [expr {$c - $su}] [ty $YP]
-    dev p 0.2 0.2  [expr {$c + $su}] [ty $YP]
-    foreach s {-1 1} {
-        cB poly [expr {$c + $s*0.19}] [expr {$YN + 0.27}] [expr {$c + $s*0.42}] [expr {$YP - 0.22}]
-    }
-
+    global c YA YB YP YW H XRWL FIRST
+    cell_body $k
     # q to the left gates on track A, vdda to the right gates on track B
     cC poly [expr {$c - 0.30}] $YA 0.30 0.30
     cC pc   [expr {$c - 0.30}] $YA 0.16 0.16
@@ -67,26 +43,8 @@ proc replica_cell {k} {
     cC pc   [expr {$c + 0.30}] $YB 0.16 0.16
     cB m1 [expr {$c - 0.43}] [expr {$YA - 0.08}] [expr {$c + 0.77}] [expr {$YA + 0.08}]
     cB m1 [expr {$c - 0.77}] [expr {$YB - 0.08}] [expr {$c + 0.43}] [expr {$YB + 0.08}]
-    foreach s {-1 1} {
-        cB m1 [expr {$c + $s*0.77}] [expr {$YN - 0.08}] [expr {$c + $s*0.61}] [expr {$YP + 0.08}]
-        cB m1 [expr {$c + $s*0.77}] [expr {$YN - 0.08}] [expr {$c + $s*0.43}] [expr {$YN + 0.08}]
-        cB m1 [expr {$c + $s*0.77}] [expr {$YP - 0.08}] [expr {$c + $s*0.56}] [expr {$YP + 0.08}]
-    }
     cB m1 [expr {$c - 0.77}] $YP [expr {$c - 0.61}] $H
 
-    # word line contacts up to Metal3
-    set xa [expr {$sp*2 + $sa}]
-    foreach s {-1 1} {
-        cB poly [expr {$c + $s*$xa - 0.065}] [expr {$YW - 0.10}] [expr {$c + $s*$xa + 0.065}] [expr {$YN - 0.05}]
-        cB poly [expr {$c + $s*($xa + 0.065)}] [expr {$YW - 0.10}] [expr {$c + $s*0.5}] [expr {$YW + 0.10}]
-        set xw [expr {$c + $s*0.6}]
-        cC poly $xw $YW 0.30 0.30
-        cC pc   $xw $YW 0.16 0.16
-        cC m1   $xw $YW 0.45 0.21
-        cC via1 $xw $YW 0.20 0.20
-        cC m2   $xw $YW 0.26 0.56
-        cC via2 $xw $YW 0.20 0.20
-    }
     # Each word line segment starts at least 0.21 um inside the left edge,
     # clear of the core's word line in the same row. An active row's segment
     # ends at its second gate contact and does not cross rbl, which would add
@@ -99,15 +57,6 @@ proc replica_cell {k} {
         cB m3 0.45 [expr {$YW - 0.13}] 3.3 [expr {$YW + 0.13}]
         cC via3 $c $YW 0.20 0.20
     }
-
-    cB m1 [expr {$c - 0.08}] 0 [expr {$c + 0.08}] $YN
-    cB m1 [expr {$c - 0.08}] $YP [expr {$c + 0.08}] $H
-    foreach s {-1 1} {
-        set x [expr {$c + $s*$BLX}]
-        cC m1 $x $YN 0.21 0.45
-        cC via1 $x $YN 0.20 0.20
-    }
-    cB nwell 0 $NWB $W $H
 }
 
 set XSS $c
