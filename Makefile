@@ -191,7 +191,7 @@ check: all
 # generated sources, committed beside their generators
 generated:
 	$(PYTHON) scripts/gen_forbit.py
-	for sequence in macro access power standby events duty; do \
+	for sequence in macro access power standby events duty solid; do \
 	  $(PYTHON) -m measure.stimulus $$sequence benches/stim_$$sequence.inc; \
 	done
 

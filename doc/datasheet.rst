@@ -147,65 +147,72 @@ inverter (PMOS 4 um, NMOS 0.5 um) that trips early on the falling replica
 bitline, and the sae driver (a NAND2 with the read window, then a 28 um
 inverter at 0.14 um) carries the edge into the 242 fF of the 16 sense
 amplifiers and the sae wire. The replica word line carries the twelve
-active cells and the estimated wire of 16 columns, so it rises like a real
-word line.
+active cells and a Metal3 line over the 16 columns, 28.2 fF of wire in the
+drawn array against the 26 fF estimate that the replica bench still uses, so
+it rises like a real word line.
 
 The table below gives the least and greatest differential at sae over every
-column and read, from the march at tt, ff, sf and fs (both checkerboards and
-two solid words read right after writes of their complement, 34 reads) and
-from the access bench at ss (seven reads), with the delay from the detector's
-output to sae and the replica word line's 90% point after a real word
-line's from the replica bench, and the access time. The figures are from
-the CI run of section 4, except the access times at tt, ff, sf and fs,
-which the access bench no longer runs in CI and which are from the CI run
-of commit 13fc2f6 on the same circuit.
+column and read on the extracted array, from the march at tt, ff, sf and fs
+(both checkerboards and two solid words read right after writes of their
+complement, 34 reads) and from the access bench at ss (seven reads), with the
+delay from the detector's output to sae and the access time from the access
+bench, and the replica word line's 90% point after a real word line's from
+the replica bench, which still runs the schematic replica column. All
+figures are from the CI run of section 4. The access bench runs only at ss,
+where access is judged.
 
 ==================  =================  ================  ===============  ===========
 Corner              Differential, mV   sae after         rwl lag, ps      Access, ns
                                        detector, ns
 ==================  =================  ================  ===============  ===========
-tt, 1.2 V, 27 C     360.0 to 389.6     0.086             10.1             2.01
-ss, 1.08 V, -40 C   323.3 to 348.7     0.128             8.0              3.08
-ss, 1.08 V, 125 C   304.2 to 326.9     0.131             12.8             3.28
-ff, 1.32 V, -40 C   403.8 to 438.7     0.059             7.0              1.33
-sf, 1.08 V, -40 C   301.3 to 322.8     0.104             5.0              2.46
-fs, 1.08 V, 125 C   336.6 to 365.9     0.111             15.2             2.68
+tt, 1.2 V, 27 C     333.0 to 443.4     not run           10.1             not run
+ss, 1.08 V, -40 C   294.1 to 391.8     0.142             8.0              3.13
+ss, 1.08 V, 125 C   277.1 to 369.8     0.138             12.8             3.35
+ff, 1.32 V, -40 C   366.0 to 486.3     not run           7.0              not run
+sf, 1.08 V, -40 C   272.5 to 365.9     not run           5.0              not run
+fs, 1.08 V, 125 C   312.9 to 413.4     not run           15.2             not run
 ==================  =================  ================  ===============  ===========
 
 The differential is least at sf and at ss, 125 C, where the cell current is
 least against the driver's delay, and greatest at ff, where each picosecond
-after the detector adds about 4 mV. It stays 131 mV above the floor of
-170 mV and 61 mV under the ceiling of 500 mV. On the access bench at ss, the
-row sense_enable_after_detector gives 0.130 ns at 125 C.
+after the detector adds about 4 mV. On the extracted array the coupling
+between neighbouring bitlines spreads it: a checkerboard, whose neighbours
+discharge the opposite line, gains about 40 mV, and a solid word loses about
+20 mV, so that in the access bench at ss, -40 C the middle columns sense
+about 385 mV on a checkerboard and about 305 mV on a solid word. The window
+stays 102 mV above the floor of 170 mV and 14 mV under the ceiling of
+500 mV, the latter at ff on a checkerboard. On the access bench at ss, the
+row sense_enable_after_detector gives 0.138 ns at 125 C.
 
 4. Electrical characteristics
 =============================
 
 The table gives every row of the specification with its limit, the figure,
 the corner at which the figure was taken and whether it comes from the model,
-the schematic or the extracted column. Every figure is from the CI run of
-commit b0aeab2 on 2026-12-26 (``.ci/run`` on a clean clone with an empty
-HOME, pinned to two cores, ``signoff run`` on both configurations), where the figure is the worst
-over the corners and samples that the row names. "Extracted column" means
-that the drawn column, as extracted by Magic (capacitance only), was
-simulated with every other block on its schematic and the sequencer as its
-routed transistor netlist with the flow's wire capacitance. Every row below
-was met in that run, and its verdict was SIGNOFF PASS for both
-configurations.
+the schematic or the extracted layout. Every figure is from the CI run of
+commit 2318c1a on 2026-12-27 (``.ci/run`` on a clean clone with an empty
+HOME, ``signoff run`` on all four configurations), where the figure is the
+worst over the corners and samples that the row names. "Extracted" means
+that the drawn array (sixteen columns and the replica column) as extracted
+by Magic (capacitance only, coupling between columns included), or the drawn
+column in the benches of a single column, was simulated with every other
+block on its schematic and the sequencer as its routed transistor netlist
+with the flow's wire capacitance. Every row below was met in that run, and
+its verdict was SIGNOFF PASS for every configuration.
 
 =======================  ======================  =====================  ==================  =========  ================
 Row                      Limit                   Where                  Figure              Source     Status
 =======================  ======================  =====================  ==================  =========  ================
 function_typical         0 bits read wrong       tt, 69-cycle march     0 bits              extracted  met
 function                 0 bits read wrong       all five corners       0 bits at each      extracted  met
-access_time              at most 6 ns            ss, 1.08 V, -40/125 C  3.28 ns at 125 C    extracted  met
+access_time              at most 6 ns            ss, 1.08 V, -40/125 C  3.35 ns at 125 C    extracted  met
 read_snm                 at least 50 mV          every corner, 1.08 V,  125.2 mV at ff      schematic  met
                          (mean - 3 sigma, 30)    125 C
 write_margin             at least 200 mV         every corner, 1.32 V,  399.7 mV at sf      schematic  met
                                                  -40 C
 far_end_write            written through 5 ns    ss, 1.08 V, -40 C      written, tau        extracted  met
                          RC                                             5.05 ns
-active_power             at most 300 uW          tt, 50 MHz             173.2 uW            extracted  met
+active_power             at most 300 uW          tt, 50 MHz             171.1 uW            extracted  met
 standby_current          at most 10 uA           ff, 1.32 V, 125 C      8.83 uA             extracted  met
 model_agreement          within 15%              every corner           5.71% at ss         model      met
 sequencer_bench          0 failed checks         RTL, cocotb            0 of 149,770        RTL        met
@@ -216,12 +223,14 @@ sequencer_hold           slack at least 0        slow and fast, 5%      1.086 ns
 retention_voltage        at most 600 mV          tt, 125 C, mean +      149.0 mV            schematic  stretch, met
                                                  3 sigma of 30
 read_error_probability   below 1e-9 per bit      worst corner           5.9e-35 at ss       model      stretch, met
-column_area              reported                drawn column           282.49 um2          layout     reported
+column_area              reported                drawn column           287.20 um2          layout     reported
 =======================  ======================  =====================  ==================  =========  ================
 
-The access time at ss, 1.08 V, 125 C is 3.28 ns, within the specification's
-6 ns but over the architecture's budget of 3.2 ns for this revision (3.08 ns
-at -40 C). It stands in the pending list. The read error probability is the
+The access time at ss, 1.08 V, 125 C is 3.35 ns, within the specification's
+6 ns but over the architecture's budget of 3.2 ns for this revision (3.13 ns
+at -40 C). It stands in the pending list. The column's area is its bounding
+box, which includes the 0.03 um of tie implant that reaches past each edge
+into the neighbour; the pitch stays 3.6 um. The read error probability is the
 model's Gaussian figure, and section 5 gives the bound with its sigmas.
 
 The project's own rows, from the same run, hold the blocks to the budgets of
@@ -234,12 +243,12 @@ standby_exit_and_reset            0 bits read wrong          tt                 
 sequencer_ordering                0 outputs wrong            RTL, Icarus            0 of 246
 reads_after_complement            0 bits read wrong          tt, ff, sf, fs         0 bits
 reads_after_complement_slow       0 bits read wrong          ss, -40 and 125 C      0 bits
-sense_differential                170 to 500 mV, least       tt, ff, sf, fs         301.3 mV at sf,
-                                                                                    403.8 mV at ff
-sense_differential_slow           170 to 500 mV, least       ss, -40 and 125 C      304.2 mV at 125 C
-sense_differential_ceiling        at most 500 mV, greatest   tt, ff, sf, fs         438.7 mV at ff
-sense_differential_ceiling_slow   at most 500 mV, greatest   ss, -40 and 125 C      348.7 mV at -40 C
-sense_enable_after_detector       at most 0.15 ns            ss, 1.08 V, 125 C      0.130 ns
+sense_differential                170 to 500 mV, least       tt, ff, sf, fs         272.5 mV at sf,
+                                                                                    366.0 mV at ff
+sense_differential_slow           170 to 500 mV, least       ss, -40 and 125 C      277.1 mV at 125 C
+sense_differential_ceiling        at most 500 mV, greatest   tt, ff, sf, fs         486.3 mV at ff
+sense_differential_ceiling_slow   at most 500 mV, greatest   ss, -40 and 125 C      391.8 mV at -40 C
+sense_enable_after_detector       at most 0.15 ns            ss, 1.08 V, 125 C      0.138 ns
 replica_differential              170 to 500 mV              every corner           307.2 mV at sf,
                                                                                     421.0 mV at ff
 replica_differential_slow_hot     170 to 500 mV              ss, 1.08 V, 125 C      312.8 mV
@@ -279,6 +288,25 @@ replica_bitline_capacitance       at most 30 fF              every corner       
 model_access_budget (stretch)     at most 3.5 ns             ss, -40 and 125 C      3.01 ns at 125 C
 model_error_budget (stretch)      at most 1e-12 per bit      every corner           5.9e-35 at ss
 ================================  =========================  =====================  ==================
+
+The drawn blocks have configurations of their own, in which every simulated
+cell is drawn or a kit cell. Their rows, from the same run, are below. The
+array's testbench writes and reads solid words through the drawn array and
+decoder, with the routed sequencer and a kit inverter on each sense output in
+place of the output latch.
+
+==================================  =====================  =====================  ==================
+Row                                 Bound                  Where                  Figure
+==================================  =====================  =====================  ==================
+array_solid_reads                   0 bits read wrong      every corner           0 bits
+array_solid_reads_slow_hot          0 bits read wrong      ss, 1.08 V, 125 C      0 bits
+array_sense_differential            at least 170 mV        every corner           274.1 mV at sf
+array_sense_differential_slow_hot   at least 170 mV        ss, 1.08 V, 125 C      285.4 mV
+array_sense_differential_ceiling    at most 500 mV         every corner           453.1 mV at ff
+(stretch)
+decoder_one_hot (row decoder)       0 cycles wrong         tt, ss cold, ff hot    0
+lu_b, wide_metal (each block)       0 violations           layout                 0
+==================================  =====================  =====================  ==================
 
 The sense offset row runs at all five corners on the extracted column with
 its write driver, whose d input is held low through the decision, as the
@@ -395,7 +423,9 @@ ff      1.33 to 2.15  312 to 438               0.058 to 0.089
 ======  ============  =======================  ======================
 
 The slowest access, 3.28 ns at ss, 1.08 V, 125 C, is the only point over the
-architecture's 3.2 ns budget for this revision.
+architecture's 3.2 ns budget for this revision. The grid was run before the
+array was extracted; the CI run of section 4 gives 3.35 ns there on the
+extracted array.
 
 The crossings of the specification's ranges that the five sign-off corners
 leave out (ss at 1.08 V, -40 C and ff at 1.08 V, 125 C, and the passive
@@ -483,15 +513,16 @@ runs behind each entry.
 
 One column (16 bitcells, the precharge and equalizer, the write driver and
 the sense amplifier) is drawn at a pitch of 3.6 um and a height of 78.47 um,
-282.49 um2. Sixteen copies abut into the core, and the replica column, drawn
+282.49 um2 (287.20 um2 as the bounding box that the sign-off reports, with
+0.03 um of tie implant past each edge). Sixteen copies abut into the core, and the replica column, drawn
 at the same pitch with its detector and sae driver, ends the word lines. The
 replica word line runs over the top of the core on Metal3. The array
 (``make layout``, layout/array.tcl) measures 4,821.8 um2 and passes the kit's
 DRC decks and LVS as one block. The row decoder is drawn at the bitcell row
 pitch left of the core, each driver's output on its word line's track, and
-measures 1,268.7 um2. The sequencer is placed and routed by the stock flow,
+measures 1,208.3 um2. The sequencer is placed and routed by the stock flow,
 where its cells take 1,401 um2 in a core of 4,226 um2 (33% utilisation,
-``make sequencer``). Decoder and array together span 77.0 by 81.3 um. With
+``make sequencer``). Decoder and array together span 76.3 by 81.3 um. With
 the sequencer as a strip of about 85 by 30 to 35 um under them (architecture,
 section 10.2), the macro's outline comes to about 85 by 111 to 116 um, 9,500
 to 9,900 um2, before the output latches are drawn.
@@ -521,10 +552,17 @@ stand in the pending list of the sign-off.
 * The VDDA-ready input of the retention revision (design review case DR9),
   which holds wl_en low until VDDA is within 100 mV of VDD. This revision has
   no retention mode and ties VDDA to VDD.
-* Layout of the replica column, the row decoder, the output latches and the
-  placement of the routed sequencer beside the array. Only the column is
-  drawn, and the macro's area is an estimate.
-* The drawn array: 16 abutted columns DRC-clean at their seams (R20), their
-  coupling in the macro benches (R21) and the replica column drawn and
-  extracted with the core (R26).
-* The retention mode (R27, R28).
+* The output latches drawn into the column's periphery. The macro benches
+  simulate their schematic, and the array's own testbench loads each sense
+  output with a kit inverter in their place.
+* The drawn row decoder in the macro benches. It passes its own DRC, LVS and
+  decoding rows, but its extraction is slower than the schematic with its
+  estimated wires (a0 to low0 0.347 against 0.339 ns at ss, 1.08 V, -40 C,
+  on copies of the decoder bench's deck with probes, 2026-12-27), so the
+  macro benches still simulate the schematic decoder.
+* The replica bench on the drawn replica column, and the replica re-centred
+  for the coupled array, whose greatest differential at sae comes to within
+  14 mV of the 500 mV ceiling at ff, 1.32 V, -40 C (section 3.3).
+* The sequencer as a strip under the macro (R35), its placement, the macro
+  assembled as one drawn block with its views, and the retention mode (R27,
+  R28).

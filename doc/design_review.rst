@@ -398,12 +398,44 @@ The table below lists every finding, its severity, the fix and its coverage.
        noise 0.56 to 1.38 mV rms against 24 to 47 mV before, 1.51 to 1.75
        times the hand figure, and the bound at most 1.2e-21 per bit (ss,
        1.08 V, -40 C, z = 9.48).
-   * - R20, R21, R26
-     - Abutted columns fail DRC at their seams, neighbouring columns couple,
-       and the replica bitline would couple into column 15.
-     - serious, moderate, serious
-     - Open: the drawn array is a later step of the revision.
-     - Open.
+   * - R20
+     - Sixteen abutted columns fail DRC at every seam.
+     - serious
+     - The tie's P+ diffusion runs to the column's edges, its implant
+       0.03 um beyond them, so abutted ties merge (note "Tie implant at
+       column seams"). The array of sixteen columns and the replica column
+       is one drawn block with its own DRC and LVS (signoff/array.toml).
+     - Three abutted columns in the kit's maximal deck: 24 pSD.b errors
+       before, none after (2026-12-27). The array passes the kit's main and
+       maximal decks and LVS (2,075 devices, 74 ports) in signoff/array.toml,
+       CI run of commit 2318c1a, 2026-12-27.
+   * - R21
+     - Neighbouring columns couple more than a column's own bitlines.
+     - moderate
+     - Every macro bench simulates the array extracted as one block, with
+       the coupling between columns. The array's own testbench reads solid
+       words after their complement through the drawn array and decoder at
+       every corner and at ss, 1.08 V, 125 C.
+     - Rows array_solid_reads and array_sense_differential (at least
+       170 mV) of signoff/array.toml, and the march and access rows of the
+       macro on the extracted array. In the CI run of commit 2318c1a,
+       2026-12-27: 0 bits wrong in every run, 274.1 mV least on the array's
+       own testbench (sf) and 285.4 mV at ss, 125 C, and 272.5 mV least
+       and 486.3 mV greatest in the marches. On the extracted array the
+       solid words give about 80 mV less differential than the
+       checkerboard in the middle columns (access bench at ss, 1.08 V,
+       -40 C: about 305 against 385 mV), and the edge columns' bitlines
+       differ by 5.3% (column 0) and 1.1% (column 15) in wiring.
+   * - R26
+     - The replica bitline couples into column 15.
+     - serious
+     - The replica column is drawn mirrored, with rbl on its far side and a
+       static vdda line towards blb of column 15, and is extracted with the
+       core as part of the array.
+     - In the drawn array rbl couples 0.037 fF to blb of column 15 (its
+       extraction beside the core, 2026-12-27). Solid words read right at
+       column 15 in every run of the array's testbench and of the march, CI
+       run of commit 2318c1a, 2026-12-27.
    * - R22
      - The README lost its table of results.
      - minor
@@ -512,3 +544,16 @@ The table below lists every finding, its severity, the fix and its coverage.
        commit b0aeab2, 2026-12-26: 0 bits wrong in every march and in every
        read after a complement, least differential 301.3 mV (sf) and greatest
        438.7 mV (ff), against 301.9 and 438.0 mV on the access bench before.
+   * - R33, R34
+     - The mid-rail guard of the cell checks fails at the retention voltage,
+       and the retention faults first proposed cannot be caught.
+     - serious, serious
+     - Open: the retention mode is a later step of the revision.
+     - Open.
+   * - R35
+     - The sequencer does not fit under the row decoder.
+     - serious
+     - Open: the sequencer becomes a strip under the whole macro when the
+       macro is assembled; the wire estimates still follow the earlier
+       floorplan.
+     - Open.

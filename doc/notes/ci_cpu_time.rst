@@ -115,3 +115,42 @@ them can reach the budget. ci_cpu_time stays in the pending list with these
 figures. Meeting it needs a march that costs less per cycle, fewer devices
 or fewer timepoints, since the solver's settings were shown to move the
 judged figures.
+
+5. With the drawn array
+=======================
+
+The CI run of commit 2318c1a on 2026-12-27 (clean clone, empty HOME, all
+eight cores of this machine, not pinned) adds the array's and the row
+decoder's configurations and simulates the extracted array in every macro
+bench. It ended with exit status 0 and SIGNOFF PASS on all four
+configurations and took 22,354.9 s of user and 121.7 s of system time,
+22,477 s or 375 CPU-minutes, in 55.5 minutes. The table below gives the
+largest items, polled as in section 2 (22,141 s seen).
+
+====================================  ====  ==========  =========
+Bench                                 Runs  CPU, min    CPU a run
+====================================  ====  ==========  =========
+macro (march, 69 cycles)              5     200.4       2,405 s
+array_solid (array's own testbench)   6     31.0        310 s
+access                                2     18.7        560 s
+sense_offset (30 samples a corner)    150   16.6        7 s
+model                                 6     16.0        160 s
+sequencer_timing                      4     13.5        203 s
+standby                               1     12.7        762 s
+decoder (macro and row decoder)       8     12.0        90 s
+====================================  ====  ==========  =========
+
+Every macro bench took 10 to 55% more CPU time than in the two-core run of
+section 4, the standby bench 762 s against 555 s and the access bench 560 s
+against 358 s, and the march 2,405 s against 1,922 s, over 40 CPU-minutes.
+The extracted array has as many devices and capacitors as the sixteen
+extracted columns and schematic replica before it (2,352 devices and 6,599
+capacitors against 2,331 and 6,514), and its march took a similar number of
+timepoints (10,905 at ff in a `signoff sim` run on 2026-12-27 against 11,268
+in one on 2026-12-26). The first 100 ns of the march at tt, rerun by hand
+with `rusage all`, took 34 ms an iteration on the extracted array with four
+other runs on the machine, against 27 ms before the array on an idle
+machine, so part of the rise is
+the eight cores sharing the machine and part may be the array's own matrix.
+The two were not separated, and the figure stays in the pending list.
+

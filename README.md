@@ -10,19 +10,21 @@ synthesised onto the kit's standard cells and simulated as their transistor
 netlists.
 
 The table below gives every row of the specification with its figure, from
-the CI run of commit b0aeab2 on 2026-12-26, pinned to two cores (section 3). "Extracted" is the
-macro with the drawn column as Magic extracts it and the routed sequencer
-with the flow's wire capacitance, every other block on its schematic.
+the CI run of commit 2318c1a on 2026-12-27 (section 3). "Extracted" is the
+macro with the drawn array (sixteen columns and the replica column) as Magic
+extracts it, or the drawn column in the benches of a single column, and the
+routed sequencer with the flow's wire capacitance, every other block on its
+schematic.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | function_typical | 0 bits read wrong | 0 bits | tt, 69-cycle march | extracted |
 | function | 0 bits read wrong | 0 bits at each | all five corners | extracted |
-| access_time | at most 6 ns | 3.28 ns | ss, 1.08 V, 125 C (3.08 ns at -40 C) | extracted |
+| access_time | at most 6 ns | 3.35 ns | ss, 1.08 V, 125 C (3.13 ns at -40 C) | extracted |
 | read_snm | at least 50 mV, mean - 3 sigma | 125.2 mV | ff, 1.08 V, 125 C | schematic |
 | write_margin | at least 200 mV | 399.7 mV | sf, 1.32 V, -40 C | schematic |
 | far_end_write | written through 5 ns RC | written, tau 5.05 ns | ss, 1.08 V, -40 C | extracted |
-| active_power | at most 300 uW | 173.2 uW | tt, 1.2 V, 27 C | extracted |
+| active_power | at most 300 uW | 171.1 uW | tt, 1.2 V, 27 C | extracted |
 | standby_current | at most 10 uA | 8.83 uA | ff, 1.32 V, 125 C | extracted |
 | model_agreement | within 15% | 5.71% | ss, 1.08 V, -40 C | model |
 | sequencer_bench | 0 failed checks | 0 of 149,770 | RTL | cocotb |
@@ -30,7 +32,7 @@ with the flow's wire capacitance, every other block on its schematic.
 | sequencer_routing, setup, hold | 0 violations, slack at least 0 | 0, 0.022 ns, 1.086 ns | slow and fast, 5% derate | flow |
 | retention_voltage (stretch) | at most 600 mV, mean + 3 sigma | 149.0 mV | tt, 125 C | schematic |
 | read_error_probability (stretch) | below 1e-9 per bit | 5.9e-35 (below 1.2e-21 with the sigmas at 95% confidence) | ss, 1.08 V, -40 C | model |
-| column_area | reported | 282.49 um2 | drawn column | layout |
+| column_area | reported | 287.20 um2 (bounding box, 3.6 um pitch) | drawn column | layout |
 
 ## 1. Design
 
@@ -77,17 +79,23 @@ bitcell sizing record and the datasheet, section 7.
 
 One column (16 bitcells, the precharge and equalizer, the write driver and the
 sense amplifier) is drawn by layout/column.tcl in Magic from the kit's own
-device generators, at a pitch of 3.6 um and a height of 78.47 um, so that 16
-copies abut into the core (doc/column_layout.png). Bitcells are mirrored in
-pairs to share their supply rails, wells and ties, and the periphery is
-stacked below the array. Its extracted netlist (capacitance only) stands in
-for the schematic column in every macro testbench, and signoff/column.toml
-holds the drawn column to DRC, LVS, a write and read-back at three corners
-and the project's own measurement of the kit's LU.b and wide-metal spacing
-rules. The macro's area is estimated at about 7,850 um2: 4,520 um2 of drawn
-columns, with the replica column, the row decoder, the output latches and the
-sequencer (1,401 um2 of standard cells, placed and routed by the stock flow)
-not drawn into the macro yet.
+device generators, at a pitch of 3.6 um and a height of 78.47 um
+(doc/column_layout.png). Bitcells are mirrored in pairs to share their supply
+rails, wells and ties, and the periphery is stacked below the array. Sixteen
+copies abut into the core, whose tie diffusion runs through the seams, and
+layout/array.tcl places the replica column (layout/replica_column.tcl) at the
+far end of the word lines, mirrored so that a static line faces column 15.
+The array is extracted as one block (capacitance only, column-to-column
+coupling included) and stands in for the schematic array in every macro
+testbench; the benches of a single column use the column's own extraction.
+The row decoder is drawn by layout/row_decoder.tcl at the bitcell row pitch
+(doc/array_layout.png) but still simulated as its schematic in the macro.
+signoff/column.toml, signoff/array.toml and signoff/row_decoder.toml hold
+each drawn block to DRC, LVS, its own rows at the corners and the project's
+own measurement of the kit's LU.b and wide-metal spacing rules. The array
+measures 4,821.8 um2 and the decoder 1,208.3 um2; the output latches and
+the sequencer (1,401 um2 of standard cells, placed and routed by the stock
+flow) are not drawn into the macro yet.
 
 ## 2. Ports
 
@@ -112,20 +120,25 @@ edge of CLK.
 The datasheet in doc/ gives every row of the specification and every own row
 with its limit, figure, corner, run and source, together with the timing,
 the sense timing at each corner, the margins under mismatch and the area.
-The table above and the figures below are from the CI run of commit b0aeab2
-on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, pinned to two
-cores with `taskset -c 0,1`, `signoff run` on both configurations). It ended
-with exit status 0 and SIGNOFF PASS for both configurations: 59 of 59 rows
-of the macro and 4 of 4 planted faults, 6 of 6 checks of the column, and
-340 tests passed.
+The table above and the figures below are from the CI run of commit 2318c1a
+on 2026-12-27 (`.ci/run` on a clean clone with an empty HOME, on all eight
+cores of this machine, `signoff run` on all four configurations). It ended
+with exit status 0 and SIGNOFF PASS for every configuration: 59 of 59 rows
+of the macro and 4 of 4 planted faults, 6 of 6 checks of the column, 5 of 5
+of the array (7 rows) and of the row decoder (4 rows), and 343 tests passed.
 
 The march reads both checkerboards and then solid words right after writes
 of their complement with D held, and the sense window is judged on it at tt,
-ff, sf and fs and on the access bench at ss, 1.08 V, -40 and 125 C. The
-sense amplifiers fire at 301.3 to 438.7 mV of bitline differential over the
-corners, and the replica word line comes 5.0 to 15.2 ps after a real one. The
-access time at ss, 1.08 V, 125 C is 3.28 ns (3.08 ns at -40 C), short of the architecture's
-3.2 ns budget for this revision.
+ff, sf and fs and on the access bench at ss, 1.08 V, -40 and 125 C, all on
+the extracted array with its coupling between columns. The sense amplifiers
+fire at 272.5 to 486.3 mV of bitline differential over the corners, about
+40 mV more on a checkerboard and 20 mV less on a solid word than before the
+array was extracted, and the replica word line comes 5.0 to 15.2 ps after a
+real one on the replica bench. The access time at ss, 1.08 V, 125 C is
+3.35 ns (3.13 ns at -40 C), short of the architecture's 3.2 ns budget for
+this revision. The array's own testbench reads solid words after their
+complement through the drawn array and decoder at every corner and at ss,
+125 C, with 274.1 to 453.1 mV at sae.
 
 The model reads through the macro's own control block and is held to the
 extracted column at 100, 200 and 400 ps after the word line and on the time
@@ -137,13 +150,15 @@ the macro does on a read, and reads each search step from the latch's own
 split. Its sigma over 30 samples is 8.98 to 10.73 mV over the five corners,
 against 14.51 mV at fs on the earlier bench.
 
-The run took 16,884 s of CPU time (281 minutes, user plus sys) and 2 hours
-26 minutes on the two cores. It misses the architecture's 170 CPU-minutes,
-and on a two-core host CI's 120-minute limit would stop it, so ci_cpu_time
-stands in signoff/pending with the three attempts of the CI time record
-(note "CI run CPU time"). The five 69-cycle marches took 160 of those
-minutes, 32 each, and no setting of the solver that was tried cuts them
-without moving the differential at sae.
+The run took 22,477 s of CPU time (375 minutes, user plus sys) and
+55.5 minutes on eight cores. It misses the architecture's 190 CPU-minutes
+for the revision with the array in, and a two-core host would run past
+CI's 120-minute limit (it was not run pinned), so ci_cpu_time stands in
+signoff/pending with the three attempts of the CI time record (note "CI run
+CPU time"). The five 69-cycle marches took 200 of those minutes, 40 each
+with all eight cores busy, and the array's own testbench 31. The CI run of
+commit b0aeab2 on 2026-12-26, before the array, pinned to two cores, took
+16,884 s (281 minutes) and 2 hours 26 minutes, with 32 CPU-minutes a march.
 
 The planted faults were caught in the same run: the swapped sense outputs by
 reads_at_60_percent_duty, the read window opened on writes by
