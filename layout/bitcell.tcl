@@ -1,5 +1,5 @@
 # =============================================================================
-# bitcell.tcl  The 6T cell frame shared by the column and the replica column
+# bitcell.tcl  Cell frame and precharge of the column and the replica
 # =============================================================================
 # Cell frame: y = 0 is the vss rail (with its substrate tie), y = H the vdda
 # rail (with the N-well tie). The NMOS row at YN holds, left to right:
@@ -73,4 +73,59 @@ proc cell_body {k} {
     }
     # N-well over the PMOS row, shared with the mirrored neighbour
     cB nwell 0 $NWB $W $H
+}
+
+# -----------------------------------------------------------------------------
+# Periphery of a column
+# -----------------------------------------------------------------------------
+# The periphery straps run at PSS (vss) and PDD (vdd), which the calling
+# script sets.
+
+# stack from a rail to a periphery strap (pads kept inside the column)
+proc pstack {x y} {
+    C m1 $x $y 0.30 0.30
+    C via1 $x $y 0.20 0.20
+    C m2 $x $y 0.20 0.72
+    C via2 $x $y 0.20 0.20
+    if {$x < $::c} {
+        B m3 0 [expr {$y - 0.12}] 0.6 [expr {$y + 0.12}]
+    } else {
+        B m3 [expr {$::W - 0.6}] [expr {$y - 0.12}] $::W [expr {$y + 0.12}]
+    }
+    C via3 $x $y 0.20 0.20
+    C m4 $x $y 0.30 0.30
+}
+proc vssrail {y} { rail $y; ptap $y; pstack $::PSS $y }
+proc vddrail {y} { rail $y; ntap $y; pstack $::PDD $y }
+
+# a contact's Via1 with a Metal2 jog to a bitline at xb
+proc jog {x y xb} {
+    C m1 $x $y 0.30 0.30
+    C via1 $x $y 0.20 0.20
+    B m2 [expr {min($x, $xb) - 0.105}] [expr {$y - 0.145}] [expr {max($x, $xb) + 0.105}] [expr {$y + 0.145}]
+}
+
+# precharge under the cells: the PMOS pair from vdd to the bitlines at xl and
+# xr, the equalizer between them, and pre_n on a poly bar up to its Metal3
+# line across the column
+proc precharge {xl xr} {
+    B nwell 0 -3.55 $::W -0.40
+    set y -1.55
+    dev p 0.5 0.13 1.035 $y
+    dev p 0.5 0.13 2.565 $y
+    jog 1.29 $y $xl
+    jog 2.31 $y $xr
+    B poly 0.97 -2.12 2.63 -1.92
+    C poly 1.8 -2.02 0.30 0.30
+    C pc   1.8 -2.02 0.16 0.16
+    C m1   1.8 -2.02 0.45 0.21
+    C via1 1.8 -2.02 0.20 0.20
+    C m2   1.8 -2.02 0.72 0.20
+    C via2 1.8 -2.02 0.20 0.20
+    B m3 0 -2.15 $::W -1.89
+    set y -2.5
+    dev p 0.3 0.13 1.8 $y
+    B poly 1.735 -2.35 1.865 -2.0
+    jog 1.545 $y $xl
+    jog 2.055 $y $xr
 }

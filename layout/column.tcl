@@ -92,22 +92,6 @@ set PDD 3.3
 set BLL [expr {$c - $BLX}]
 set BLR [expr {$c + $BLX}]
 
-# stack from a rail to a periphery strap (pads kept inside the column)
-proc pstack {x y} {
-    C m1 $x $y 0.30 0.30
-    C via1 $x $y 0.20 0.20
-    C m2 $x $y 0.20 0.72
-    C via2 $x $y 0.20 0.20
-    if {$x < $::c} {
-        B m3 0 [expr {$y - 0.12}] 0.6 [expr {$y + 0.12}]
-    } else {
-        B m3 [expr {$::W - 0.6}] [expr {$y - 0.12}] $::W [expr {$y + 0.12}]
-    }
-    C via3 $x $y 0.20 0.20
-    C m4 $x $y 0.30 0.30
-}
-proc vssrail {y} { rail $y; ptap $y; pstack $::PSS $y }
-proc vddrail {y} { rail $y; ntap $y; pstack $::PDD $y }
 # poly contact with Via1 on it (Metal1 0.29 x 0.21)
 proc PCV {x y {mw 0.45} {mh 0.21}} {
     C poly $x $y 0.30 0.30
@@ -115,12 +99,6 @@ proc PCV {x y {mw 0.45} {mh 0.21}} {
     C m1 $x $y $mw $mh
     C via1 $x $y 0.20 0.20
     C m2 $x $y 0.21 0.29
-}
-# a contact's Via1 with a Metal2 jog to a bitline at xb
-proc jog {x y xb} {
-    C m1 $x $y 0.30 0.30
-    C via1 $x $y 0.20 0.20
-    B m2 [expr {min($x, $xb) - 0.105}] [expr {$y - 0.145}] [expr {max($x, $xb) + 0.105}] [expr {$y + 0.145}]
 }
 # poly contact stacked up to Metal4 (pads 0.38 square on Metal2 and Metal3)
 proc pc4 {x y} {
@@ -140,30 +118,11 @@ pstack $PSS 0
 
 # --- precharge ---------------------------------------------------------------
 vddrail -0.8
-B nwell 0 -3.55 $W -0.40
-set y -1.55
-dev p 0.5 0.13 1.035 $y
-dev p 0.5 0.13 2.565 $y
-jog 1.29 $y $BLL
-jog 2.31 $y $BLR
+precharge $BLL $BLR
 # vdd from the outer contacts down to the write driver's PMOS row
 B m1 0.70 -3.05 0.86 -0.8
 B m1 2.74 -3.05 2.90 -0.8
-# pre_n: poly bar under the pair, joined by the equalizer's gate
-B poly 0.97 -2.12 2.63 -1.92
-C poly 1.8 -2.02 0.30 0.30
-C pc   1.8 -2.02 0.16 0.16
-C m1   1.8 -2.02 0.45 0.21
-C via1 1.8 -2.02 0.20 0.20
-C m2   1.8 -2.02 0.72 0.20
-C via2 1.8 -2.02 0.20 0.20
-B m3 0 -2.15 $W -1.89
 LBL pre_n m3 $c -2.02
-set y -2.5
-dev p 0.3 0.13 1.8 $y
-B poly 1.735 -2.35 1.865 -2.0
-jog 1.545 $y $BLL
-jog 2.055 $y $BLR
 
 # --- write driver --------------------------------------------------------------
 # cross-coupled PMOS: bl | vdd ... the gates reach the opposite bitline on

@@ -102,24 +102,6 @@ set XR    2.1
 set XLANE 0.82
 array set track {rbl_done 1.35  sae_n 1.8  sae 2.25  stack 2.7}
 
-proc pstack {x y} {
-    C m1 $x $y 0.30 0.30
-    C via1 $x $y 0.20 0.20
-    C m2 $x $y 0.20 0.72
-    C via2 $x $y 0.20 0.20
-    if {$x < $::c} {
-        B m3 0 [expr {$y - 0.12}] 0.6 [expr {$y + 0.12}]
-    } else {
-        B m3 [expr {$::W - 0.6}] [expr {$y - 0.12}] $::W [expr {$y + 0.12}]
-    }
-    C via3 $x $y 0.20 0.20
-    C m4 $x $y 0.30 0.30
-}
-proc jog {x y xb} {
-    C m1 $x $y 0.30 0.30
-    C via1 $x $y 0.20 0.20
-    B m2 [expr {min($x, $xb) - 0.105}] [expr {$y - 0.145}] [expr {max($x, $xb) + 0.105}] [expr {$y + 0.145}]
-}
 
 # contact rows and gate centres of a rotated device, top first
 proc contact_rows {fingers l y} {
@@ -186,29 +168,9 @@ proc periphery_rail {y tap} {
 pstack $PSS 0
 
 # --- precharge ---------------------------------------------------------------
-rail -0.8
-ntap -0.8
-pstack $PDD -0.8
-B nwell 0 -3.55 $W -0.40
-set y -1.55
-dev p 0.5 0.13 1.035 $y
-dev p 0.5 0.13 2.565 $y
-jog 1.29 $y $XRBL
-jog 2.31 $y $XRBL
+vddrail -0.8
+precharge $XRBL $XRBL
 B m1 2.74 -1.55 2.90 -0.8
-B poly 0.97 -2.12 2.63 -1.92
-C poly 1.8 -2.02 0.30 0.30
-C pc   1.8 -2.02 0.16 0.16
-C m1   1.8 -2.02 0.45 0.21
-C via1 1.8 -2.02 0.20 0.20
-C m2   1.8 -2.02 0.72 0.20
-C via2 1.8 -2.02 0.20 0.20
-B m3 0 -2.15 $W -1.89
-set y -2.5
-dev p 0.3 0.13 1.8 $y
-B poly 1.735 -2.35 1.865 -2.0
-jog 1.545 $y $XRBL
-jog 2.055 $y $XRBL
 
 # --- detector pull-up: vdd | rbl | rbl_done | rbl | vdd ----------------------
 B nwell 0.64 -6.56 $W -3.55
