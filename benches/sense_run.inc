@@ -2,9 +2,9 @@
 * sense_run.inc  Solver settings, saves and outputs of a read-back transient
 * =============================================================================
 
-* reltol relaxed for this functional run: the 4,000-device macro costs about
-* 25 ms an iteration. At 2e-3, a third fewer iterations, the march with the
-* routed sequencer stopped with "timestep too small" at tt, so it runs at 1e-3.
+* reltol at the SPICE default of 1e-3: the 4,000-device macro costs about
+* 25 ms an iteration, and 1e-4 doubles the iterations. At 2e-3, a third fewer,
+* the march with the routed sequencer stopped with "timestep too small" at tt.
 * noopiter skips the first Newton solve of the operating point, which always
 * stops at a singular matrix on the PSP noise nodes before gmin stepping finds
 * the point. The transient is the same, and a run takes about 40 s less.
